@@ -1,0 +1,58 @@
+okatank chain: 80 MHz burst through the whole chain, high range then low range
+.include ip/okatank.spice
+.include bench/board.spice
+
+* supply ramp; the range pin falls at 17 us through the pad driver's resistance
+vsup vdd 0 pwl(0 0 10u {vdd})
+vrange rangedrv 0 pwl(0 0 10u {vdd} 17u {vdd} 17.002u 0)
+rrange rangedrv range 1k
+
+* port: 2 mV emf behind 50 ohm, 1 mV available, from 16 us
+vport src 0 dc 0 sin(0 2m 80e6 16u)
+rport src port 50
+
+* device under test
+xboard port g s t1 t2 vdd 0 okt_board
+xdut g s t1 t2 out range vdd 0 okatank
+cadc out 0 2p
+
+.save v(out) i(vsup)
+
+.control
+set num_threads=1
+tran 0.25n 18u 0 0.25n
+
+* bias settled before the burst
+let isup = -i(vsup)
+meas tran i_early avg isup from=15.0u to=15.5u
+meas tran i_late avg isup from=15.5u to=16.0u
+let i_core = i_late*1e3
+let drift = abs(i_late - i_early)/i_late
+echo "i_core_ma = $&i_core"
+if drift > 0.005
+  echo "error: supply current still moving before the burst ($&drift); no figures"
+  quit 1
+end
+if i_core < 3.4
+  echo "error: core current $&i_core mA, bias not running; no figures"
+  quit 1
+end
+
+* 80 MHz component over 40 whole periods in each range
+let omega = 2*pi*80e6
+let in_phase = v(out)*cos(omega*time)
+let quadrature = v(out)*sin(omega*time)
+meas tran c_hi integ in_phase from=16.5u to=17.0u
+meas tran s_hi integ quadrature from=16.5u to=17.0u
+meas tran c_lo integ in_phase from=17.5u to=18.0u
+meas tran s_lo integ quadrature from=17.5u to=18.0u
+let amp_hi = 2/0.5u*sqrt(c_hi^2 + s_hi^2)
+let amp_lo = 2/0.5u*sqrt(c_lo^2 + s_lo^2)
+let gain_hi = 20*log10(amp_hi/1m)
+let gain_lo = 20*log10(amp_lo/1m)
+let step = gain_hi - gain_lo
+echo "gain_hi_db = $&gain_hi"
+echo "gain_lo_db = $&gain_lo"
+echo "step_db = $&step"
+.endc
+.end

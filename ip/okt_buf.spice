@@ -1,0 +1,14 @@
+.subckt okt_buf in out vb vdd vss
+
+* follower
+* body tied to source in an isolated p-well (deep n-well at vdd), which removes the body effect's gain loss and vgs rise
+xmf vdd in out out sky130_fd_pr__nfet_01v8 l=0.3 w=100 nf=20 ad=15.225 as=15.225 pd=111.09 ps=111.09 $ gm/id 11.7 at 1.1 mA, L 0.3 table
+
+* sink
+xms out vb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=110 nf=22 ad=16.675 as=16.675 pd=121.67 ps=121.67 $ 22x vbb reference, gm/id 9.5 at 1.1 mA, L 0.5 table
+
+* wiring, p-well junction included
+cw_in in vss 30f
+cw_out out vss 100f
+
+.ends okt_buf

@@ -1,0 +1,24 @@
+.subckt okt_sk in out fb vb vdd vss
+
+* filter network
+xr1 in n1 vss sky130_fd_pr__res_high_po w=1.41 l=4.87 $ 1.4k, 130 MHz with c1, c2
+xr2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=4.87 $ 1.4k, equal arms
+xc1 n1 fb sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 $ 1.3p, q 0.71 at k 0.97
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4p, plus follower cgd
+
+* follower, body at source
+xmf vss n2 out out sky130_fd_pr__pfet_01v8 l=0.3 w=400 nf=80 ad=58.725 as=58.725 pd=428.49 ps=428.49 $ gm/id 11.7 at 0.93 mA, L 0.3 table
+
+* current source
+xmcs out vb vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=80 ad=58.725 as=58.725 pd=428.49 ps=428.49 $ 20x vbp reference, gm/id 9.7 at 0.93 mA, L 0.5 table
+
+* mirror gate bypass
+* out reaches vb through the source's cgd, so vb is held locally instead of by the reference's 1/gm
+xcb vb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8p, vb under 1/10 of out
+
+* wiring
+cw_n1 n1 vss 20f
+cw_n2 n2 vss 20f
+cw_out out vss 60f
+
+.ends okt_sk

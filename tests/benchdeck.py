@@ -1,0 +1,81 @@
+"""Run a bench deck of bench/ with a known network in place of the chain."""
+
+import math
+import pathlib
+import re
+import subprocess
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+BOLTZMANN = 1.380649e-23
+
+
+def substitute(deck_text, stand_in, temp_c, vdd=1.8):
+    """The deck with its includes dropped and its device-under-test paragraph replaced."""
+    lines = deck_text.splitlines()
+    out = [lines[0], f".param vdd={vdd}", f".temp {temp_c}"]
+    index = 1
+    replaced = False
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith(".include "):
+            index += 1
+            continue
+        if line.strip() == "* device under test":
+            out.append(stand_in.rstrip())
+            while index < len(lines) and lines[index].strip():
+                index += 1
+            replaced = True
+            continue
+        out.append(line)
+        index += 1
+    if not replaced:
+        raise ValueError("deck has no '* device under test' paragraph")
+    return "\n".join(out) + "\n"
+
+
+def run(bench, case, temp_c=27.0):
+    """Runs bench/<bench>.spice with tests/cases/<case>.spice; returns (exit code, output)."""
+    deck = substitute((ROOT / "bench" / f"{bench}.spice").read_text(),
+                      (ROOT / "tests" / "cases" / f"{case}.spice").read_text(), temp_c)
+    with tempfile.TemporaryDirectory() as work:
+        path = pathlib.Path(work) / "deck.spice"
+        path.write_text(deck)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True,
+                              text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def figures(output, names):
+    """The named figures printed as 'name = number'; a missing, repeated or garbled one raises."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {text!r}")
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"figures missing: {', '.join(missing)}")
+    return found
+
+
+def tank_gain_db(freq, gm, resistance, f0, q):
+    """gm times the magnitude of a parallel RLC tank, in dB."""
+    detune = q * (freq / f0 - f0 / freq)
+    return 20 * math.log10(gm * resistance / math.sqrt(1 + detune * detune))
+
+
+def pad_noise_figure_db(shunt, temp_c, source=50.0):
+    """NF of a noiseless amplifier behind a shunt resistor at temp_c, source at 290 K."""
+    return 10 * math.log10(1 + (temp_c + 273.15) / 290.0 * source / shunt)
