@@ -1,36 +1,25 @@
 okatank sallen-key loop gain, tian probe between out and fb
-.include ip/okt_sk.spice
-.include ip/okt_buf.spice
+.include ip/okatank.spice
+.include bench/board.spice
 
 vsup vdd 0 {vdd}
 
-* bias references
-xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=20 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-ibp vbp 0 50u
-xmbb vbb vbb 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ibb vdd vbb 50u
-
-* vbs from a follower replica at the same current density, its source 0.4 V under vdd
-* a fixed divider of vdd would leave the current source in triode at ss_cold and flatter the margin
-xrrep vdd nrep 0 sky130_fd_pr__res_high_po w=0.69 l=15.85
-xmrep vbs vbs nrep nrep sky130_fd_pr__pfet_01v8 l=0.3 w=20 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-irep vbs 0 50u
-xcbs vbs 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* tank-2 stand-in: 500 nH at q 30, 250 ohm, 8 pF
-l2 vdd nl2 500n
-rl2 nl2 tank {2*3.14159265*80e6*500n/30}
-xrt vdd tank 0 sky130_fd_pr__res_high_po w=5.73 l=3.12
-xct1 tank vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xct2 tank vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xct3 tank vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xct4 tank vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xct5 tank vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-
-* coupling and input bias as in the top level
-xcc2 skin tank sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* the core with its board drives the filter from tank 2, as in okatank.spice but with fb brought out
+rport port 0 50
+xboard port g s t1 t2 vdd 0 okt_board
+xpin g gi vdd 0 okt_pad
+xps s si vdd 0 okt_pad
+xpt1 t1 t1i vdd 0 okt_pad
+xpt2 t2 t2i vdd 0 okt_pad
+xcore gi si t1i t2i vdd vbs vbb vbp vdd 0 okt_core
+xcc2a skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2b skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2c skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2d skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrsk skin vbs 0 sky130_fd_pr__res_high_po w=0.35 l=70
+cw_skin skin 0 30f
 
+* filter with its loop open at fb, loaded by the buffer and the adc
 xsk skin out fb vbp vdd 0 okt_sk
 xbuf out bout vbb vdd 0 okt_buf
 cadc bout 0 2p
@@ -41,6 +30,16 @@ iprobe 0 out dc 0 ac 0
 
 .control
 set num_threads=1
+
+* the filter's bias comes from the core: a dead reference voids the run
+op
+let i_core = -i(vsup)*1e3
+echo "i_core_ma = $&i_core"
+if i_core < 3.4
+  echo "error: core current $&i_core mA, bias not running; no figures"
+  quit 1
+end
+
 ac dec 100 1meg 10g
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1

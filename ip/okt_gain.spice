@@ -11,10 +11,8 @@ xm3 t2 g vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=15.22 as=15.22 pd=
 * tank 2
 xr2a t2 r2m vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit of 186 ohm, two in series
 xr2b r2m vdd vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
-xc2a t2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with pad and load, 80 MHz on 500 nH
-xc2b t2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
-xc2c t2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
-xc2d t2 vdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ trim to 80 MHz
+xc2a t2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with pad and load, 80 MHz on 750 nH, q near 1
+xc2b t2 vdd sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ trim to 80 MHz
 cw_t2 t2 vss 50f
 
 * low-range shunt

@@ -1,11 +1,11 @@
 .subckt okt_lna g s t1 vb chg vdd vss
 
 * input pair
-xm1 x g s vss sky130_fd_pr__nfet_01v8 w=350 nf=70 l=0.3 ad=51.475 as=51.475 pd=375.59 ps=375.59 $ gm/id 13 at 3 mA, L 0.3 table, 14x vb1 device
+xm1 x g s vss sky130_fd_pr__nfet_01v8 w=490 nf=98 l=0.3 ad=71.775 as=71.775 pd=523.71 ps=523.71 $ 19.6x the vb1 device, 4.2 mA at gm/id 13, L 0.3 table; the current sets M1's share of the noise
 xm2 t1 vdd x vss sky130_fd_pr__nfet_01v8 w=240 nf=48 l=0.15 ad=35.525 as=35.525 pd=259.21 ps=259.21 $ gm/id 12.5 at 3 mA, L 0.15 table, low vgs for m1 headroom
 
 * gate-source padding
-xcgs1 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 units, 20.0p: ctot 20.6p with cgs1 and pad, loop q 0.95
+xcgs1 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 units, 19.8p: ctot 20.6p with cgs1 and pad, loop q 0.95
 xcgs2 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgs3 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgs4 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -16,6 +16,7 @@ xcgs8 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgs9 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgs10 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgs11 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgs12 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=26.4 $ trimmed for the wider m1
 
 * gate bias and fast charge
 xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 26k, still over 20k at the low corner
@@ -26,11 +27,11 @@ xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 26k, still over 20k at the 
 xmsw vb chg g vb sky130_fd_pr__nfet_01v8 w=40 nf=8 l=0.15 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ on 300 ohm at ss 1.62 V -40 C, 0.3 us with the 1n dc block
 
 * tank 1
-xr1 t1 vdd vss sky130_fd_pr__res_high_po w=5.73 l=3 $ 245 ohm, loaded q 1.4 with l1 220n
-xc1a t1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 units, 7.3p: 121 MHz with l1 220n and node parasitics
-xc1b t1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1c t1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1d t1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xr1a t1 r1m vss sky130_fd_pr__res_high_po w=5.73 l=3 $ two 245 ohm units: stage 1 gain keeps later noise small
+xr1b r1m vdd vss sky130_fd_pr__res_high_po w=5.73 l=3 $ loaded q 1.4 with l1 440n
+xc1a t1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.4p with node parasitics: 121 MHz on 440n
+xc1b t1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 $ trim
+cw_r1m r1m vss 20f
 
 * wiring
 cw_g g vss 50f

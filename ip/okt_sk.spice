@@ -10,11 +10,13 @@ xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4p, plus follower cgd
 xmf vss n2 out out sky130_fd_pr__pfet_01v8 l=0.3 w=400 nf=80 ad=58.725 as=58.725 pd=428.49 ps=428.49 $ gm/id 11.7 at 0.93 mA, L 0.3 table
 
 * current source
-xmcs out vb vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=80 ad=58.725 as=58.725 pd=428.49 ps=428.49 $ 20x vbp reference, gm/id 9.7 at 0.93 mA, L 0.5 table
+xmcs out vbf vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=80 ad=58.725 as=58.725 pd=428.49 ps=428.49 $ 20x vbp reference, gm/id 9.7 at 0.93 mA, L 0.5 table
 
-* mirror gate bypass
-* out reaches vb through the source's cgd, so vb is held locally instead of by the reference's 1/gm
-xcb vb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8p, vb under 1/10 of out
+* mirror gate filter
+* the reference's own noise would reach out through the 20x mirror; 1.8 MHz keeps it out of band.
+* out also reaches the gate through cgd, so the gate is held locally by the capacitor
+xrb vb vbf vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 46k, with xcb a pole at 1.9 MHz
+xcb vbf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8p, gate under 1/10 of out
 
 * wiring
 cw_n1 n1 vss 20f
