@@ -4,8 +4,13 @@ okatank sallen-key loop gain, tian probe between out and fb
 
 vsup vdd 0 {vdd}
 
-* the core with its board drives the filter from tank 2, as in okatank.spice but with fb brought out
-rport port 0 50
+* port: quiet until the last run, which drives the closed loop
+vport src 0 dc 0 ac 0
+rport src port 50
+
+* device under test
+* the core with its board drives the filter from tank 2, as in okatank.spice but with fb brought out,
+* and the buffer and the adc load the filter
 xboard port g s t1 t2 vdd 0 okt_board
 xpin g gi vdd 0 okt_pad
 xps s si vdd 0 okt_pad
@@ -18,8 +23,6 @@ xcc2c skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2d skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrsk skin vbs 0 sky130_fd_pr__res_high_po w=0.35 l=70
 cw_skin skin 0 30f
-
-* filter with its loop open at fb, loaded by the buffer and the adc
 xsk skin out fb vbp vdd 0 okt_sk
 xbuf out bout vbb vdd 0 okt_buf
 cadc bout 0 2p
@@ -39,6 +42,10 @@ if i_core < 3.4
   echo "error: core current $&i_core mA, bias not running; no figures"
   quit 1
 end
+
+* the filter's current source needs about 0.2 V; its source is the filter's output
+let headroom = v(vdd) - v(out)
+echo "sk_headroom_v = $&headroom"
 
 ac dec 100 1meg 10g
 alter @vprobe[acmag]=0
@@ -81,5 +88,16 @@ if found > 0
   echo "margin_db = $&margin"
   echo "zero_phase_mhz = $&fzero"
 end
+
+* loop closed again (both probe sources at zero), driven from the port: the filter's own response
+alter @iprobe[acmag]=0
+alter @vport[acmag]=1
+ac dec 200 1meg 1g
+let response = db(v(bout)/v(skin))
+meas ac passband find response at=10e6
+let edge = response - passband + 3
+meas ac corner when edge=0 fall=1
+let corner_mhz = corner/1e6
+echo "sk_corner_mhz = $&corner_mhz"
 .endc
 .end
