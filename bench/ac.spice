@@ -42,7 +42,11 @@ meas ac gain find gdb at=80e6
 meas ac band max gdb from=60e6 to=100e6
 meas ac least min gdb from=60e6 to=100e6
 meas ac worst max s11 from=70e6 to=90e6
+meas ac edge_low find gdb at=60e6
+meas ac edge_high find gdb at=100e6
 set gain_hi = $&gain
+set gain_hi_60 = $&edge_low
+set gain_hi_100 = $&edge_high
 set band_hi = $&band
 set least_hi = $&least
 set s11_hi = $&worst
@@ -73,6 +77,8 @@ let step = $gain_hi - gain
 let ripple_hi = peak_hi - $least_hi
 let ripple_lo = peak_lo - least
 echo "gain_hi_db = $gain_hi"
+echo "gain_hi_60_db = $gain_hi_60"
+echo "gain_hi_100_db = $gain_hi_100"
 echo "gain_lo_db = $&gain"
 echo "step_db = $&step"
 echo "ripple_hi_db = $&ripple_hi"

@@ -39,9 +39,10 @@ signoff/pending.
      - Start-up false pass: the gate bias charges the 1 nF DC block through 20 kohm, so M1 settles 117 us
        after the ramp while the core alone settles in 1 us.
      - serious
-     - The start-up holds an nfet across the gate resistor until the reference runs. The start-up bench has
-       the board on the input, and the chain and power benches check that the supply current has settled
-       before they measure.
+     - The start-up holds an nfet across the gate resistor, and boosts the vb1 leg, until a timer after the
+       reference runs out. The start-up bench has the board on the input, and the chain and power benches
+       check that the supply current has settled before they measure, after the switch has opened at every
+       corner.
      - startup bench at every corner; chain and power print the core current and void a window that is
        still moving
    * - 5
@@ -93,12 +94,15 @@ signoff/pending.
        gate. With the source's gate at 0.35 V it runs in triode at ss_cold and is uncontrolled at 1.98 V.
      - serious
      - A separate supply-referenced pfet mirror line, vbp, is a port of okt_bias and okt_core and drives the
-       filter's current source. vbs sets only the follower's gate level.
-     - sk_loop bench at every corner; the ac and chain benches through the whole chain
+       filter's current source. vbs sets only the follower's gate level, from a replica follower. The case
+       held in simulation: with the source's gate on vbs (sk_loop bench, scratch copy, schematic) the source
+       carried 2.5 mA at ss_cold with 0.16 V across it and the filter's corner fell to 65 MHz; at ff_hot it
+       carried 6.8 mA.
+     - sk_loop bench, the project's row sk_headroom (at least 0.25 V at every corner)
    * - S2
      - The plan moved the low-pass from the specified 130 MHz to 190 to 200 MHz. No row catches it, yet it
        passes 3 to 6 dB more out-of-band signal to the converter.
      - serious
-     - The filter is built for about 130 MHz, and the stagger fit starts from tank 1 near 120 MHz and tank 2
-       near 80 MHz.
-     - filter corner from the block's own response; flat_hi and flat_lo hold the fit
+     - The filter is built for about 130 MHz (129.9 MHz at tt, sk_loop bench, schematic). Tank 1 sits near
+       121 MHz with Q 1.4 and tank 2 near 80 MHz with Q about 1.
+     - sk_loop bench, the project's row sk_corner (115 to 145 MHz at tt); flat_hi and flat_lo hold the fit

@@ -18,7 +18,7 @@ xck kick vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds kick low throug
 
 * vb1 line
 xp1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=344 l=1 nf=43 ad=51.04 as=51.04 pd=364.8 ps=364.8 $ 43 fingers of 5 uA, 214 uA
-xn1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ m1 over 14, gm/id 13
+xn1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ m1 over 19.6, gm/id 13
 cw_vb1 vb1 vss 100f
 
 * vb1 boost while chg is high

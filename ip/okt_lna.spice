@@ -2,10 +2,10 @@
 
 * input pair
 xm1 x g s vss sky130_fd_pr__nfet_01v8 w=490 nf=98 l=0.3 ad=71.775 as=71.775 pd=523.71 ps=523.71 $ 19.6x the vb1 device, 4.2 mA at gm/id 13, L 0.3 table; the current sets M1's share of the noise
-xm2 t1 vdd x vss sky130_fd_pr__nfet_01v8 w=240 nf=48 l=0.15 ad=35.525 as=35.525 pd=259.21 ps=259.21 $ gm/id 12.5 at 3 mA, L 0.15 table, low vgs for m1 headroom
+xm2 t1 vdd x vss sky130_fd_pr__nfet_01v8 w=240 nf=48 l=0.15 ad=35.525 as=35.525 pd=259.21 ps=259.21 $ gm/id about 11 at 4.2 mA, L 0.15 table, low vgs for m1 headroom
 
 * gate-source padding
-xcgs1 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 units, 19.8p: ctot 20.6p with cgs1 and pad, loop q 0.95
+xcgs1 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 12 units, 21.7p: ctot about 22.5p with cgs1 and pad, loop q 0.9
 xcgs2 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgs3 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgs4 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -4,7 +4,7 @@ import pytest
 
 from benchdeck import figures, run, tank_gain_db
 
-AC_FIGURES = ["i_core_ma", "gain_hi_db", "gain_lo_db", "step_db", "ripple_hi_db",
+AC_FIGURES = ["i_core_ma", "gain_hi_db", "gain_hi_60_db", "gain_hi_100_db", "gain_lo_db", "step_db", "ripple_hi_db",
               "ripple_lo_db", "s11_hi_db", "s11_lo_db"]
 
 GM, TANK_R, F0, TANK_Q = 2e-2, 1000.0, 80e6, 1.2
@@ -19,6 +19,11 @@ def tank():
 
 def test_tank_gain_at_80_mhz(tank):
     assert tank["gain_hi_db"] == pytest.approx(tank_gain_db(80e6, GM, TANK_R, F0, TANK_Q), abs=0.1)
+
+
+@pytest.mark.parametrize("name, freq", [("gain_hi_60_db", 60e6), ("gain_hi_100_db", 100e6)])
+def test_tank_gain_at_band_edges(tank, name, freq):
+    assert tank[name] == pytest.approx(tank_gain_db(freq, GM, TANK_R, F0, TANK_Q), abs=0.1)
 
 
 def test_tank_ripple(tank):

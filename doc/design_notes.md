@@ -1,0 +1,91 @@
+# Design notes
+
+Each failure met while the first transistor-level chain was brought up, with its cause and its fix. Figures
+name their bench, corner and netlist. Block-level figures come from scratch decks that were not kept; the
+chain-level figures come from `signoff sim signoff/okatank.toml BENCH` on the schematic.
+
+## Input stage and pads
+
+**ESD diodes upset the operating point.** With the kit's default series term, the input node sat 77 mV low
+and M1 ran at 0.95 mA instead of 3 mA. The default series resistance of diode_pw2nd_05v5 and
+diode_pd2nw_05v5 is near zero ohm, which the solver handles badly. The diodes carry rs_int=0, as the kit's own
+ESD cells do. The deep n-well diode model has the same fault and cannot be set that way, so the well junctions
+are not in the schematics yet (listed in signoff/pending).
+
+**The fast-charge switch did not charge the DC block at ss_cold.** With its body at vss, the nfet across the
+gate resistor had 9 kohm on-resistance at 1.62 V and -40 C, because passing 0.8 V with a 1.62 V gate leaves it
+near threshold. The gate was 50 mV short at release and M1 ran at 1.4 mA. The switch now sits in its own p-well
+with its body on vb (300 ohm at ss_cold).
+
+**The DC block charged too slowly from the vb1 leg alone.** Charging 1 nF to 0.77 V from 214 uA takes at
+least 3.6 us whatever the switch, and at tt the gate was still 43 mV short when the switch opened. okt_bias adds
+a scaled copy of the vb1 leg (0.4 of it) while chg is high, at the same current density, so vb1 keeps its
+final value while it sources the charge.
+
+**Transducer model with too little pulse-echo bandwidth.** The first motional resistance was sized on the
+one-way -6 dB band and gave 29% pulse-echo bandwidth. It is now sized on the pulse-echo amplitude (Rm 280
+ohm), which gives 49.8% through 50 ohm.
+
+## Bias and start-up
+
+**Slow start-up at ff_hot (12.2 us).** chg fell while vb1 was still rising with the supply (37 mV/V), left the
+gate 18 mV short, and the gate then settled through 24 kohm and 1 nF. The pfet mirrors went to L 0.5 to 1
+(25 mV/V), the timer pfet became longer and the boost was cut to 0.4 of the vb1 leg.
+
+**Slow start-up at tt (6.9 us) after the timer was lengthened.** The first timer inverter drew about 1% of
+the supply current while its input crossed slowly. It is now L 2.
+
+**vb1 stepped 0.6 mV when the boost released.** The boost pair's ratios differed (17/43 pfet fingers against
+a 10/25 nfet width). The boost nfet is now w=9.88.
+
+A reference nfet pair at L 1 was tried for supply rejection and rejected: the spread of gm x R over the
+corners grew from 1% to 8.5%.
+
+## Filter and buffer
+
+**Filter bias from a fixed divider.** In the first loop bench vbs came from a divider of vdd. At ss_cold it
+left the filter's current source in triode (0.14 V) and overstated the margin (8.9 dB against 6.2 dB),
+because the follower's Vsg rises at slow and cold while the divider falls with the supply. vbs is a replica
+follower in okt_bias, and the loop bench now takes every bias line from the core.
+
+**Output signal on the current source's gate.** The output reaches vb through the source's Cgd, and the
+reference holds vb only through its 1/gm (about 2 kohm). The gate is held locally by a 1.8 pF MIM.
+
+**Buffer gain 0.82.** With its body at vss the follower lost 1.7 dB and its Vgs of 0.9 V left 0.29 V for the
+sink at ss_cold. The body is tied to the source in an isolated p-well: -0.21 dB and 0.35 V.
+
+**Cc2 of one 30 x 30 um unit divided the signal.** It lost 2.2 dB against the filter's input capacitance of
+about 0.55 pF. Cc2 is four units (7.3 pF).
+
+## The whole chain
+
+**Noise figure 4.08 dB at tt (noise bench, schematic).** The noise bench's
+contributions at tt showed the vbb and vbp lines (xn3, xp3, xn4, xp4 in okt_bias) at 12.5% of the output
+noise, because the 20x and 22x mirrors in the filter and buffer copy the reference's noise to the output. A
+46 kohm and 1.8 pF low-pass (1.9 MHz) now sits at each mirror gate: 3.50 dB at tt, 5.13 dB at ss_hot. At
+ss_hot M1 was then 30% of the output noise, the filter's resistors 15% and M3 9%. Stage 1's tank resistor
+was doubled (two 245 ohm units, L1 440 nH, C1 retuned to keep 121 MHz and Q 1.4), which lowers the share of
+every later stage, and M1 went from 3.0 to 4.2 mA (19.6 times the vb1 device) for more gm: 2.15 dB at tt and
+3.33 dB at ss_hot.
+
+**High-range flatness 4.07 dB at tt and 4.38 dB at ff_hot (ac bench, schematic).** The response was 4 dB
+down at 60 MHz because tank 2's high-range Q was about 1.5. L2 went from 500 to 750 nH with C2 reduced to
+keep 80 MHz, so the high-range Q is about 1: 2.63 to 3.24 dB over the corners, and the gain step stayed at
+12.3 to 12.6 dB.
+
+**S11 margin lost when gm1 was raised.** With Re Zin following gm1, the fast corners' input went to -8.1 dB
+at 70 MHz. A twelfth MIM unit lowers the loop Q to about 0.9, and Ls 22 nH and Lg 176 nH recentre the loop:
+-8.95 dB worst over the corners (ss_hot), -12.75 dB at tt.
+
+**Fast-charge switch still on when the chain measured.** chg falls 11.5 us after the ramp starts at ff_hot,
+14.6 us at tt and 18.1 us at ss_cold (startup bench, probed in a scratch copy), because the timer scales with
+the reference current. A burst at 16 us would have met a shorted input at ss_cold. The chain's burst starts
+at 20 us and the power windows end at 24 and 30 us.
+
+## Benches
+
+**ac bench figures lost between sweeps.** ngspice keeps a measure's result as a vector of the plot that made
+it, so the high-range figures were gone once the low-range sweep ran. They are kept in control variables.
+
+**noise bench with .save produced no noise data.** A .save line limits the noise analysis too. The noise
+bench saves everything (one frequency point).
