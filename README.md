@@ -20,7 +20,35 @@ Receiver" (IEEE Transactions on Ultrasonics, Ferroelectrics and Frequency Contro
 
 ## Results
 
-RESULTS
+The figures below come from the CI run of `.ci/run` on a clean clone (signoff run signoff/okatank.toml,
+every bench at the five corners, 30 fixed-seed mismatch samples for the step). Every row is judged on the
+schematic: the core is not drawn yet. The verdict of that run is SIGNOFF OPEN, because the model bench is
+not built yet (signoff/pending lists it with every other open part).
+
+| figure (bench) | limit | tt | worst | worst at | netlist |
+|---|---|---|---|---|---|
+| gain_hi: high-range gain at 80 MHz (ac) | at least 20 dB | 39.60 dB | 37.90 dB | ss_hot | schematic |
+| gain_step: step between ranges at 80 MHz (ac) | 10 to 14 dB | 12.59 dB | 12.34 to 12.59 dB | ss_hot, tt | schematic |
+| gain_step_mm: step under mismatch, 30 samples (ac) | 10 to 14 dB | | 12.45 to 12.67 dB | tt | schematic |
+| flat_hi: high-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.96 dB | 3.24 dB | ff_hot | schematic |
+| flat_lo: low-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.03 dB | 2.30 dB | ff_hot | schematic |
+| nf_hi: high-range noise figure at 80 MHz (noise) | at most 4 dB | 2.15 dB | 3.33 dB | ss_hot | schematic |
+| s11_hi: worst S11, 70 to 90 MHz, high range (ac) | at most -8 dB | -12.75 dB | -8.95 dB | ss_hot | schematic |
+| s11_lo: worst S11, 70 to 90 MHz, low range (ac) | at most -8 dB | -12.75 dB | -8.96 dB | ss_hot | schematic |
+| power_hi: supply power, high range (power) | at most 25 mW | 15.05 mW | | tt only | schematic |
+| power_lo: supply power, low range (power) | at most 25 mW | 15.05 mW | | tt only | schematic |
+| function_tt: chain transient, 80 MHz burst (chain) | at least 20 dB | 39.58 dB | | tt only | schematic |
+| function: chain transient, every corner (chain) | at least 20 dB | 39.58 dB | 37.87 dB | ss_hot | schematic |
+| sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 5.55 dB | 5.34 dB | ss_hot | schematic |
+| startup: ramp end to core current within 2% (startup) | at most 10 us | 0.44 us | 3.54 us | ss_cold | schematic |
+| sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.41 V | 0.29 V | ss_cold | schematic |
+| sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.85 MHz | | tt only | schematic |
+| model_agree: model against transistors (model) | at most 1 dB | not built | | | |
+| iip3_lo: low-range IIP3, stretch (model) | at least -5 dBm | not built | | | |
+| pe_bw_hi: pulse-echo bandwidth, stretch (model) | at least 45 % | not built | | | |
+
+The supply current at tt is 8.36 mA (power bench, schematic), above the plan's 6.8 mA, because M1 runs at
+4.2 mA for noise margin at ss_hot.
 
 ## Set-up
 
