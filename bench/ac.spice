@@ -21,7 +21,7 @@ cadc out 0 2p
 .control
 set num_threads=1
 
-* the chain draws about 6.8 mA; a dead bias still passes a small signal, so below half of that the run is void
+* the chain draws 5.6 to 12.4 mA over the corners; a dead bias still passes a small signal, so below 3.4 mA the run is void
 op
 let i_core = -i(vsup)*1e3
 echo "i_core_ma = $&i_core"
