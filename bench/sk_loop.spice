@@ -9,22 +9,9 @@ vport src 0 dc 0 ac 0
 rport src port 50
 
 * device under test
-* the core with its board drives the filter from tank 2, as in okatank.spice but with fb brought out,
-* and the buffer and the adc load the filter
+* the whole chain with its board, the filter's loop open at fb; out is the filter's output, bout the buffer's
 xboard port g s t1 t2 vdd 0 okt_board
-xpin g gi vdd 0 okt_pad
-xps s si vdd 0 okt_pad
-xpt1 t1 t1i vdd 0 okt_pad
-xpt2 t2 t2i vdd 0 okt_pad
-xcore gi si t1i t2i vdd vbs vbb vbp vdd 0 okt_core
-xcc2a skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc2b skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc2c skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc2d skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrsk skin vbs 0 sky130_fd_pr__res_high_po w=0.35 l=70
-cw_skin skin 0 30f
-xsk skin out fb vbp vdd 0 okt_sk
-xbuf out bout vbb vdd 0 okt_buf
+xdut g s t1 t2 skin out fb bout vdd vdd 0 okatank_open
 cadc bout 0 2p
 
 * probe: voltage run first, then current run

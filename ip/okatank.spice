@@ -4,6 +4,11 @@
 .include okt_buf.spice
 
 .subckt okatank in s t1 t2 out range vdd vss
+xchain in s t1 t2 skin skout skout out range vdd vss okatank_open
+.ends okatank
+
+* the same chain with the filter's loop return fb brought out, so that a bench can break the loop
+.subckt okatank_open in s t1 t2 skin skout fb out range vdd vss
 
 * pads
 xpin in gi vdd vss okt_pad
@@ -21,7 +26,7 @@ xcc2c skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2d skin t2i sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrsk skin vbs vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 64k, far above the filter's input impedance
 
-xsk skin skout skout vbp vdd vss okt_sk
+xsk skin skout fb vbp vdd vss okt_sk
 xbuf skout out vbb vdd vss okt_buf
 
 * wiring between blocks
@@ -31,4 +36,4 @@ cw_vbs vbs vss 50f
 cw_vbb vbb vss 50f
 cw_vbp vbp vss 50f
 
-.ends okatank
+.ends okatank_open
