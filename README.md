@@ -39,10 +39,10 @@ not built yet (signoff/pending lists it with every other open part).
 | power_lo: supply power, low range (power) | at most 25 mW | 15.05 mW | | tt only | schematic |
 | function_tt: chain transient, 80 MHz burst (chain) | at least 20 dB | 39.58 dB | | tt only | schematic |
 | function: chain transient, every corner (chain) | at least 20 dB | 39.58 dB | 37.87 dB | ss_hot | schematic |
-| sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 5.55 dB | 5.34 dB | ss_hot | schematic |
+| sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 5.54 dB | 5.34 dB | ss_hot | schematic |
 | startup: ramp end to core current within 2% (startup) | at most 10 us | 0.44 us | 3.54 us | ss_cold | schematic |
 | sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.41 V | 0.29 V | ss_cold | schematic |
-| sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.85 MHz | | tt only | schematic |
+| sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.93 MHz | | tt only | schematic |
 | model_agree: model against transistors (model) | at most 1 dB | not built | | | |
 | iip3_lo: low-range IIP3, stretch (model) | at least -5 dBm | not built | | | |
 | pe_bw_hi: pulse-echo bandwidth, stretch (model) | at least 45 % | not built | | | |
