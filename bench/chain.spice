@@ -2,14 +2,14 @@ okatank chain: 80 MHz burst through the whole chain, high range then low range
 .include ip/okatank.spice
 .include bench/board.spice
 
-* supply ramp; the range pin falls at 21 us through the pad driver's resistance
+* supply ramp; the range pin falls at 31 us through the pad driver's resistance
 vsup vdd 0 pwl(0 0 10u {vdd})
-vrange rangedrv 0 pwl(0 0 10u {vdd} 21u {vdd} 21.002u 0)
+vrange rangedrv 0 pwl(0 0 10u {vdd} 31u {vdd} 31.002u 0)
 rrange rangedrv range 1k
 
-* port: 2 mV emf behind 50 ohm, 1 mV available, from 20 us
-* the start-up releases the input's fast-charge switch up to 18 us after the ramp starts (ss_cold)
-vport src 0 dc 0 sin(0 2m 80e6 20u)
+* port: 2 mV emf behind 50 ohm, 1 mV available, from 30 us
+* the start-up releases the input's fast-charge switch up to 22 us after the ramp starts (ss_cold)
+vport src 0 dc 0 sin(0 2m 80e6 30u)
 rport src port 50
 
 * device under test
@@ -21,12 +21,12 @@ cadc out 0 2p
 
 .control
 set num_threads=1
-tran 0.25n 22u 0 0.25n
+tran 0.25n 32u 0 0.25n
 
 * bias settled before the burst
 let isup = -i(vsup)
-meas tran i_early avg isup from=19.0u to=19.5u
-meas tran i_late avg isup from=19.5u to=20.0u
+meas tran i_early avg isup from=29.0u to=29.5u
+meas tran i_late avg isup from=29.5u to=30.0u
 let i_core = i_late*1e3
 let drift = abs(i_late - i_early)/i_late
 echo "i_core_ma = $&i_core"
@@ -43,10 +43,10 @@ end
 let omega = 2*pi*80e6
 let in_phase = v(out)*cos(omega*time)
 let quadrature = v(out)*sin(omega*time)
-meas tran c_hi integ in_phase from=20.5u to=21.0u
-meas tran s_hi integ quadrature from=20.5u to=21.0u
-meas tran c_lo integ in_phase from=21.5u to=22.0u
-meas tran s_lo integ quadrature from=21.5u to=22.0u
+meas tran c_hi integ in_phase from=30.5u to=31.0u
+meas tran s_hi integ quadrature from=30.5u to=31.0u
+meas tran c_lo integ in_phase from=31.5u to=32.0u
+meas tran s_lo integ quadrature from=31.5u to=32.0u
 let amp_hi = 2/0.5u*sqrt(c_hi^2 + s_hi^2)
 let amp_lo = 2/0.5u*sqrt(c_lo^2 + s_lo^2)
 let gain_hi = 20*log10(amp_hi/1m)

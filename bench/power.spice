@@ -2,9 +2,9 @@ okatank power: supply power in each range after a supply ramp
 .include ip/okatank.spice
 .include bench/board.spice
 
-* supply ramp, then the range pin falls at 24 us through the pad driver's resistance
+* supply ramp, then the range pin falls at 34 us through the pad driver's resistance
 vsup vdd 0 pwl(0 0 10u {vdd})
-vrange rangedrv 0 pwl(0 0 10u {vdd} 24u {vdd} 24.002u 0)
+vrange rangedrv 0 pwl(0 0 10u {vdd} 34u {vdd} 34.002u 0)
 rrange rangedrv range 1k
 
 * quiet port
@@ -19,15 +19,15 @@ cadc out 0 2p
 
 .control
 set num_threads=1
-tran 5n 30u 0 20n
+tran 5n 40u 0 20n
 
 * average current in the last 0.5 us of each range, with the 0.5 us before it as the settling check
 let isup = -i(vsup)
-meas tran i_hi_early avg isup from=23.0u to=23.5u
-meas tran i_hi avg isup from=23.5u to=24.0u
-meas tran i_lo_early avg isup from=29.0u to=29.5u
-meas tran i_lo avg isup from=29.5u to=30.0u
-meas tran v_sup avg v(vdd) from=29.5u to=30.0u
+meas tran i_hi_early avg isup from=33.0u to=33.5u
+meas tran i_hi avg isup from=33.5u to=34.0u
+meas tran i_lo_early avg isup from=39.0u to=39.5u
+meas tran i_lo avg isup from=39.5u to=40.0u
+meas tran v_sup avg v(vdd) from=39.5u to=40.0u
 
 let drift_hi = abs(i_hi - i_hi_early)/i_hi
 let drift_lo = abs(i_lo - i_lo_early)/i_lo

@@ -1,5 +1,6 @@
 .include okt_core.spice
 .include okt_pad.spice
+.include okt_pad_range.spice
 .include okt_sk.spice
 .include okt_buf.spice
 
@@ -15,8 +16,9 @@ xpin in gi vdd vss okt_pad
 xps s si vdd vss okt_pad
 xpt1 t1 t1i vdd vss okt_pad
 xpt2 t2 t2i vdd vss okt_pad
+xprange range rangei vdd vss okt_pad_range
 
-xcore gi si t1i t2i range vbs vbb vbp vdd vss okt_core
+xcore gi si t1i t2i rangei vbs vbb vbp vdd vss okt_core
 
 * coupling into the filter, its input held at vbs
 * cc2 is large against the filter's 0.55 pF input so that it does not divide the signal

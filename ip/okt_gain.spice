@@ -3,29 +3,25 @@
 * coupling and gate bias
 xcc t1 g sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, 1 kohm at 80 MHz against 37 kohm
 xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 37 kohm, corner near 2 MHz
-cw_g g vss 20f
 
 * common source
-xm3 t2 g vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=15.22 as=15.22 pd=111.1 ps=111.1 $ 20x the vb2 diode, gm/id 10 at 1.5 mA, L 0.3 table; 1.7 mA with its drain at vdd
+xm3 t2 g vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29.73 as=29.73 pd=217.1 ps=217.1 $ 20x the vb2 diode, gm/id 15 at 0.8 mA, L 0.3 table: wide for gm at low current
 
 * tank 2
 xr2a t2 r2m vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit of 186 ohm, two in series
 xr2b r2m vdd vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
 xc2a t2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with pad and load, 80 MHz on 750 nH, q near 1
 xc2b t2 vdd sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ trim to 80 MHz
-cw_t2 t2 vss 50f
 
 * low-range shunt
 xrsa t2 sh vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit, two in parallel: r2 over 4, 12 dB by simulation
 xrsb t2 sh vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
 xmp sh rgate vdd vdd sky130_fd_pr__pfet_01v8 w=1500 l=0.15 nf=300 ad=218.2 as=218.2 pd=1592 ps=1592 $ 2.2 ohm on at tt, 2.8 at ss, under 3% of r_sh
-cw_sh sh vss 50f
 
 * range buffer
 xn1 rb range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 xp1 rb range vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ minimum inverter
 xn2 rgate rb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87 $ drives 2.5 pF of switch gate
 xp2 rgate rb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03 $ drives 2.5 pF of switch gate
-cw_rgate rgate vss 50f
 
 .ends okt_gain

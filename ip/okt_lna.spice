@@ -1,7 +1,8 @@
 .subckt okt_lna g s t1 vb chg vdd vss
 
 * input pair
-xm1 x g s vss sky130_fd_pr__nfet_01v8 w=490 nf=98 l=0.3 ad=71.775 as=71.775 pd=523.71 ps=523.71 $ 19.6x the vb1 device, 4.2 mA at gm/id 13, L 0.3 table; the current sets M1's share of the noise
+xm1 x g s vss sky130_fd_pr__nfet_01v8 w=490 nf=98 l=0.3 ad=71.775 as=71.775 pd=523.71 ps=523.71 $ 32.7x xref, 4 mA at gm/id 13, L 0.3 table; the current sets M1's share of the noise
+xref vb vb vss vss sky130_fd_pr__nfet_01v8 w=15 nf=3 l=0.3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ vb1 reference, same finger as m1, drawn at the centre of m1's row
 xm2 t1 vdd x vss sky130_fd_pr__nfet_01v8 w=240 nf=48 l=0.15 ad=35.525 as=35.525 pd=259.21 ps=259.21 $ gm/id about 11 at 4.2 mA, L 0.15 table, low vgs for m1 headroom
 
 * gate-source padding
@@ -19,24 +20,14 @@ xcgs11 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgs12 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=26.4 $ trimmed for the wider m1
 
 * gate bias and fast charge
-xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 26k, still over 20k at the low corner
-* the switch sits in its own p-well over deep n-well with its body on vb. with its body
-* on vss it would be near threshold at 1.62 V and -40 C (9k on, dc block not charged).
-* the well diode to vdd is left out: the kit model's near-zero series resistance upsets
-* the operating point.
-xmsw vb chg g vb sky130_fd_pr__nfet_01v8 w=40 nf=8 l=0.15 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ on 300 ohm at ss 1.62 V -40 C, 0.3 us with the 1n dc block
+xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=9.6 $ 10k: 10 us with the 1n dc block, so a slow supply ramp leaves m1 settled; 0.05 dB of nf
+xmsw vb chg g vss sky130_fd_pr__nfet_01v8_lvt w=40 nf=8 l=0.35 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ low vt so that the body can stay on vss at ss 1.62 V -40 C
 
 * tank 1
 xr1a t1 r1m vss sky130_fd_pr__res_high_po w=5.73 l=3 $ two 245 ohm units: stage 1 gain keeps later noise small
 xr1b r1m vdd vss sky130_fd_pr__res_high_po w=5.73 l=3 $ loaded q 1.4 with l1 440n
 xc1a t1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.4p with node parasitics: 121 MHz on 440n
 xc1b t1 vdd sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 $ trim
-cw_r1m r1m vss 20f
 
-* wiring
-cw_g g vss 50f
-cw_s s vss 50f
-cw_x x vss 20f
-cw_t1 t1 vss 50f
 
 .ends okt_lna

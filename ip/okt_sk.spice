@@ -18,6 +18,10 @@ xmcs out vbf vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=400 nf=80 ad=58.725 as=58.7
 xrb vb vbf vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 46k, with xcb a pole at 1.9 MHz
 xcb vbf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8p, gate under 1/10 of out
 
+* follower n-well junction at out, zero-bias cj and cjsw of the kit's n-well diode
+* n-well 8 x 72 um: 576 um2 x 0.09 fF/um2 + 160 um x 0.58 fF/um = 145 fF, out to the substrate
+cj_nwell out vss 145f
+
 * wiring
 cw_n1 n1 vss 20f
 cw_n2 n2 vss 20f
