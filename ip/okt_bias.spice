@@ -21,7 +21,8 @@ xrkr kick bad vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.2
 xra1 vdd nh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ 18k hysteresis segment, shorted while the supply is good
 xra2 nh nd vss sky130_fd_pr__res_high_po w=0.35 l=138 $ 144k
 xrb nd vss vss sky130_fd_pr__res_high_po w=0.35 l=172 $ 180k, divider 0.53 while low, 0.56 once good
-xmd bad nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/6 of mn1
+xmd bad nd md vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/6 of mn1
+xme md vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ opens when the core stops, so bad rises at a low supply where md alone leaks
 xpd bad vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one mirror finger, 5 uA
 xpw bad vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds bad high while the core is off
 xph nh bad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hysteresis switch
@@ -51,9 +52,9 @@ xp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd
 xn4 vbp vbb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xn3, 35 uA
 
 * vbs replica follower
-xrx vdd rep vss sky130_fd_pr__res_high_po w=0.35 l=10.9 $ 11.4k, 0.4 V at 35 uA
+xrx vdd rep vss sky130_fd_pr__res_high_po w=0.35 l=13.4 $ 14k, about 0.45 V at 32 uA
 xpf vbs vbs rep rep sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ filter follower over 20, L 0.3 table
-xn5 vbs vbb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xn3, 35 uA
+xr5 vbs vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12k, about 35 uA; a resistor needs no headroom, where a sink ran out of it at ss, 1.62 V, low resistors
 xcbs vbs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * charge timer
