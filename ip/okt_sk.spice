@@ -1,8 +1,8 @@
 .subckt okt_sk in out fb vb vdd vss
 
 * filter network
-xr1 in n1 vss sky130_fd_pr__res_high_po w=1.41 l=4.87 $ 1.4k, 130 MHz with c1, c2
-xr2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=4.87 $ 1.4k, equal arms
+xr1 in n1 vss sky130_fd_pr__res_high_po w=1.41 l=4.6 $ 1.33k, 130 MHz with c1, c2
+xr2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=4.6 $ 1.33k, equal arms
 xc1 n1 fb sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 $ 1.3p, q 0.71 at k 0.97
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4p, plus follower cgd
 
