@@ -1,26 +1,42 @@
 PYTHON ?= python3
-CONFIG := signoff/okatank.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := signoff/core.toml signoff/okatank.toml signoff/margins.toml
+BLOCKS := okt_lna okt_gain okt_bias okt_core
 B ?= ac
 C ?= tt
 
-.PHONY: test unit signoff chain bench gmid clean
+.PHONY: test unit signoff layout crossings chain bench gmid clean
 
-# the test command: bench proofs, then the whole sign-off
+# the test command: bench proofs, the drawn core, then every sign-off configuration
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the core's layout, block by block, then the core that places them; a block whose script stops
+# short leaves no cell behind, so the check below fails the build
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	@for block in $(BLOCKS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null >build/layout/$$block.log 2>&1; \
+	  test -f build/layout/$$block.mag || { echo "layout/$$block.tcl wrote no cell; see build/layout/$$block.log"; exit 1; }; \
+	done
+
+# the crossings of the specification's ranges, outside CI
+crossings: layout
+	signoff run signoff/crossings.toml
 
 # the main job: the whole chain's transient at the typical corner
 chain:
-	signoff sim $(CONFIG) chain --corner tt
+	signoff sim signoff/okatank.toml chain --corner tt
 
 # one bench at one corner: make bench B=ac C=ss_hot
 bench:
-	signoff sim $(CONFIG) $(B) --corner $(C)
+	signoff sim signoff/okatank.toml $(B) --corner $(C)
 
 gmid:
 	$(PYTHON) tools/gmid.py --corner tt

@@ -55,9 +55,11 @@ set devices = ( $devices xcore.xbias.xn2 xcore.xbias.xn3 xcore.xbias.xn4 xbuf.xm
 set devices = ( $devices xcore.xbias.xmpa xcore.xbias.xmpb xcore.xbias.xp1 xcore.xbias.xp2 xcore.xbias.xp3 xcore.xbias.xp4 xcore.xbias.xpf xsk.xmf xsk.xmcs )
 let worst = vecmin(margins)
 let index = 0
+let found = 0
 foreach device $devices
-  if margins[index] = worst
+  if margins[index] = worst & found = 0
     echo "least margin at $device"
+    let found = 1
   end
   let index = index + 1
 end

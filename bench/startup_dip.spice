@@ -8,7 +8,7 @@ vsup vdd 0 pwl(0 0 10u {vdd} 40u {vdd} 41u {vlow} {41u+hold} {vlow} {42u+hold} {
 vreturn back 0 {42u+hold}
 rreturn back 0 1meg
 
-* port, board, chip, adc load
+* device under test
 rport port 0 50
 xboard port g s t1 t2 vdd 0 okt_board
 xchip g s t1 t2 out vdd vdd 0 okatank
@@ -33,6 +33,13 @@ tran 10n $tstop 0 200n
 let isup = -i(vsup)
 meas tran ibefore avg isup from=36u to=40u
 meas tran ifinal avg isup from=$window to=$tstop
+
+* a bias stuck at zero current settles at once, so below 3.4 mA the run is void
+let i_final = ifinal*1e3
+if i_final < 3.4
+  echo "error: final current $&i_final mA, bias not running; no figures"
+  quit 1
+end
 let i_before = ibefore*1e3
 echo "i_before_ma = $&i_before"
 

@@ -8,7 +8,7 @@ vsup vdd 0 pwl(0 0 {ramp} {vdd})
 vlength length 0 {ramp}
 rlength length 0 1meg
 
-* port, board, chip, adc load
+* device under test
 rport port 0 50
 xboard port g s t1 t2 vdd 0 okt_board
 xchip g s t1 t2 out vdd vdd 0 okatank
@@ -31,6 +31,13 @@ tran 10n $tstop 0 200n
 * final current from the last 4 us
 let isup = -i(vsup)
 meas tran ifinal avg isup from=$window to=$tstop
+
+* a bias stuck at zero current settles at once, so below 3.4 mA the run is void
+let i_final = ifinal*1e3
+if i_final < 3.4
+  echo "error: final current $&i_final mA, bias not running; no figures"
+  quit 1
+end
 
 * last time the current leaves a 2% band round its final value
 let settle = -1
