@@ -21,7 +21,10 @@ cadc out 0 2p
 
 .control
 set num_threads=1
-tran 0.25n 32u 0 0.25n
+* the step follows the truncation error, held tight so that the 1 mV burst is resolved; a fixed 0.25 ns
+* step over the whole start-up took eight times longer for the same high-range gain within 0.01 dB
+option trtol=1 reltol=1e-4
+tran 10n 32u
 
 * bias settled before the burst
 let isup = -i(vsup)

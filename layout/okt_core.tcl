@@ -1,0 +1,106 @@
+set root [pwd]
+cd build/layout
+load okt_core -force
+snap internal
+
+box -1000um -1000um 1000um 1000um
+select area
+delete
+select clear
+
+# floorplan: bias along the bottom, the input stage and the gain stage above a wiring channel
+set channel 12.0
+set bias_height 44.3
+set row [expr {$bias_height + $channel}]
+set lna_x 6.5
+set gain_x 184.31
+set lna_width 170.0
+set lna_height 109.0
+set gain_width 102.2
+set gain_height 41.0
+set bias_width 240.9
+set rail 5.0
+set spine_left -6.0
+set spine_right 295.0
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect metal2 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via1 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+proc place {cell name x y} {
+    box 0 0 0 0
+    getcell $cell
+    identify $name
+    select cell $name
+    move to ${x}um ${y}um
+    select clear
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+# blocks
+place okt_bias xbias 0 0
+place okt_lna xlna $lna_x $row
+place okt_gain xgain $gain_x $row
+
+# chg and vb2 run straight across the channel; vb1 jogs on metal 1 inside it
+rect metal2 9.2 $bias_height 11.2 $row
+rect metal2 184.61 $bias_height 186.61 $row
+set lna_vb [expr {$lna_x + 55.8}]
+set jog [expr {$bias_height + $channel / 2.0}]
+rect metal2 [expr {$lna_vb - 1.0}] [expr {$jog - 1.0}] [expr {$lna_vb + 1.0}] $row
+rect metal2 88.61 $bias_height 90.61 [expr {$jog + 1.0}]
+rect metal1 [expr {$lna_vb - 1.0}] [expr {$jog - 1.0}] 90.61 [expr {$jog + 1.0}]
+via1 $lna_vb $jog
+via1 89.61 $jog
+
+# t1 from the cascode to the coupling capacitor, across the gap between the stages
+set t1_low [expr {$row + 24.0}]
+set t1_high [expr {$row + 26.0}]
+rect metal2 [expr {$lna_x + $lna_width}] $t1_low $gain_x $t1_high
+
+# vss: the two stages' rails joined, then a spine down the left side to the bias rail
+rect metal1 [expr {$lna_x + $lna_width}] $row $gain_x [expr {$row + $rail}]
+rect metal1 $spine_left $row $lna_x [expr {$row + $rail}]
+rect metal1 $spine_left 0 0 $rail
+rect metal1 $spine_left 0 [expr {$spine_left + $rail}] [expr {$row + $rail}]
+
+# vdd: every block's top rail to a spine on the right side
+set spine_width 5.0
+set bias_vdd [expr {$bias_height - $rail}]
+set gain_vdd [expr {$row + $gain_height - $rail}]
+set lna_vdd [expr {$row + $lna_height - $rail}]
+rect metal1 $bias_width $bias_vdd [expr {$spine_right + $spine_width}] $bias_height
+rect metal1 [expr {$gain_x + $gain_width}] $gain_vdd [expr {$spine_right + $spine_width}] [expr {$row + $gain_height}]
+rect metal1 [expr {$lna_x + $lna_width}] $lna_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
+rect metal1 $spine_right $bias_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
+
+# ports, labelled on the blocks' own pins
+pin g metal2 $lna_x [expr {$row + 7.9}] [expr {$lna_x + 2.0}] [expr {$row + 10.1}] 1
+pin s metal2 $lna_x [expr {$row + 12.45}] [expr {$lna_x + 2.0}] [expr {$row + 16.4}] 2
+pin t1 metal2 [expr {$lna_x + $lna_width}] $t1_low $gain_x $t1_high 3
+set gain_right [expr {$gain_x + $gain_width}]
+pin t2 metal2 [expr {$gain_right - 1.4}] [expr {$row + 7.0}] $gain_right [expr {$row + 9.0}] 4
+pin range metal2 [expr {$gain_right - 1.4}] [expr {$row + 19.0}] $gain_right [expr {$row + 21.0}] 5
+pin vbs metal2 133.99 0 135.99 2.0 6
+pin vbb metal2 136.59 0 138.59 2.0 7
+pin vbp metal2 139.19 0 141.19 2.0 8
+pin vdd metal1 $spine_right $bias_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}] 9
+pin vss metal1 $spine_left 0 [expr {$spine_left + $rail}] [expr {$row + $rail}] 10
+
+# the blocks' cells stay as their own scripts wrote them
+save okt_core
+cd $root
+quit -noprompt

@@ -1,8 +1,8 @@
 # Design notes
 
-Each failure met while the first transistor-level chain was brought up, with its cause and its fix. Figures
-name their bench, corner and netlist. Block-level figures come from scratch decks that were not kept; the
-chain-level figures come from `signoff sim signoff/okatank.toml BENCH` on the schematic.
+Each failure met while the transistor-level chain was brought up and then put on its budget, with its cause
+and its fix. Figures name their bench, corner and netlist. Block-level figures come from scratch decks that
+were not kept; the chain-level figures come from `signoff sim` or `signoff run` on the configuration named.
 
 ## Input stage and pads
 
@@ -14,8 +14,10 @@ are not in the schematics yet (listed in signoff/pending).
 
 **The fast-charge switch did not charge the DC block at ss_cold.** With its body at vss, the nfet across the
 gate resistor had 9 kohm on-resistance at 1.62 V and -40 C, because passing 0.8 V with a 1.62 V gate leaves it
-near threshold. The gate was 50 mV short at release and M1 ran at 1.4 mA. The switch now sits in its own p-well
-with its body on vb (300 ohm at ss_cold).
+near threshold. The gate was 50 mV short at release and M1 ran at 1.4 mA. The switch first moved into its own
+p-well over deep n-well with its body on vb (300 ohm at ss_cold). When the core was drawn, it became a low-Vt
+nfet with its body on vss, which keeps deep n-well out of the core and still charges the block in time
+(startup bench, every corner, schematic).
 
 **The DC block charged too slowly from the vb1 leg alone.** Charging 1 nF to 0.77 V from 214 uA takes at
 least 3.6 us whatever the switch, and at tt the gate was still 43 mV short when the switch opened. okt_bias adds
@@ -89,3 +91,53 @@ it, so the high-range figures were gone once the low-range sweep ran. They are k
 
 **noise bench with .save produced no noise data.** A .save line limits the noise analysis too. The noise
 bench saves everything (one frequency point).
+
+## Current budget and matching
+
+**Supply current 8.36 mA at tt against 6.8 mA (power bench, schematic).** Stage 2 ran at 1.7 mA, the filter
+and buffer at 2 mA and the bias lines at 0.5 mA for a high-range gain near 39 dB against 20 dB. M3's mirror
+went from 15 to 7 fingers (0.8 mA), the vbb line from 10 to 7 fingers (filter 0.63 mA, buffer 0.75 mA), and
+the vb1 reference from 5 fingers at 214 uA to 3 fingers at 127 uA, moved into okt_lna so that it is drawn in
+M1's row: 6.55 mA at tt (power bench, tt, schematic).
+
+**Noise figure 3.76 dB at ss_hot after the cut (noise bench, schematic).** With M3 at 0.8 mA the filter's
+resistors and M3 rose from 15% to 26% of the output noise. M3 went from w=100 to w=200 (gm/ID 15 at
+0.8 mA), and the filter's arms from 1.4 to 1.33 kohm when the filter was retuned: 3.62 dB at ss_hot.
+
+**Supply current spread 7.6% sigma over mismatch (scratch op deck, 16 samples at tt, schematic).** Every
+block's current moved together: the beta multiplier's nfet pair at L 0.3 um (1 um2) puts its Vt mismatch
+across 70 mV on the resistor. The pair went to L 1 um at the same W/L (12 and 48 um wide): 2.5% sigma,
+6.11 to 7.01 mA over 30 samples (op bench, tt, schematic), while gm1 still spans 42.7 to 63.5 mS over the
+corners against 43.6 to 63.3 mS before.
+
+## Start-up and supply dips
+
+**Slow ramps: M1 settled 75 us after a 60 us ramp.** The charge timer started with the reference, so the
+fast-charge switch opened while the supply was still rising, and the gate then followed vb1 through
+26 kohm and 1 nF. vb1 moves 12 mV per volt of supply (scratch dc sweep, tt, schematic), so on a 60 us ramp the
+gate lagged by about 10 mV. The timer now starts from a supply detector (threshold vn / 0.53, 1.35 to
+1.45 V) and the gate resistor is 10 kohm (10 us), which keeps the lag near 4 mV and costs 0.04 dB of noise
+figure: ready within 0.6 us of a 60 us ramp's end and at once on a 1 ms ramp (startup_ramp bench, every
+corner, schematic).
+
+**Dips left the timer and the start-up node charged.** The start-up node kick held its state on a capacitor.
+It now holds none: a 300 kohm resistor pulls it down whenever the reference stops. The detector's output
+clears the timer through a low-Vt nfet that still conducts at 0.65 V.
+
+**A 2 us dip to 0.65 V at ff_hot was not seen (startup_dip bench, 12.5 us, schematic).** At a low supply the
+detector's comparator md, with its gate near 0.36 V, out-pulled the weak pfet and held the supply good.
+md now sits over an nfet gated by vn, which opens once the reference stops: 4.6 us worst over every corner
+and dip.
+
+**Switch release crossed the 2% band at ff_cold (startup bench, 5.9 us).** The boost leg's standing current
+left the supply 1.1% above its final value until release, and the short inverters after the slow timer
+node drew a current spike when chg fell. The boost went from 17 to 8 fingers and the inverters after the
+timer are long-channel, so chg releases the switch over about 100 ns.
+
+## Crossings
+
+**vbs replica sink out of saturation at ss, 1.62 V, 105 C with low resistors (op bench, crossings,
+29 mV).** The replica's drop is the constant-gm current times a resistor, which rises as the resistors fall,
+and the sink's own Vdsat took the rest of the supply. The sink is now a 12 kohm resistor, which needs no
+headroom, and the replica resistor is 14 kohm for the filter's headroom (0.258 V at ss_cold with typical
+passives, 0.265 V at ss_cold).
