@@ -28,7 +28,8 @@ layout:
 
 # the crossings of the specification's ranges, outside CI
 crossings: layout
-	signoff run signoff/crossings.toml
+	signoff run signoff/crossings.toml; signoff run signoff/margins.toml; signoff run signoff/crossings_margins.toml; \
+	  $(PYTHON) tools/crossings_table.py
 
 # the main job: the whole chain's transient at the typical corner
 chain:

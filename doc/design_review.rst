@@ -106,3 +106,87 @@ signoff/pending.
      - The filter is built for about 130 MHz (129.9 MHz at tt, sk_loop bench, schematic). Tank 1 sits near
        121 MHz with Q 1.4 and tank 2 near 80 MHz with Q about 1.
      - sk_loop bench, the project's row sk_corner (115 to 145 MHz at tt); flat_hi and flat_lo hold the fit
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level circuit was reviewed by reading its netlists and the chain's waveform, and by
+short runs of the project's benches and of review decks at the five corners. Each case below names the row
+or run that now covers it. Figures are from `signoff run` on the configuration named; the rows of
+okatank.toml use the core extracted from its layout, with the filter, buffer and pads as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - Supply current 8.36 mA at tt against the budget of about 6.8 mA (15.05 mW against 12 mW), with the
+       high-range gain at 37.9 to 39.9 dB against 20 dB.
+     - serious (budget)
+     - Stage 2 from 1.7 to 0.8 mA with M3 twice as wide, the filter and buffer from 2 to 1.4 mA, the vb1
+       reference leg from 214 to 127 uA: 6.55 mA at tt, nf_hi 3.69 dB at ss_hot.
+     - okatank.toml, the project's row i_core (power bench, tt, at most 6.8 mA)
+   * - 14
+     - Core current over 30 mismatch samples at tt spreads 7.6 to 9.9 mA (sigma 7%), because the beta
+       multiplier's pair at L 0.3 um puts its Vt mismatch across 70 mV on the resistor.
+     - serious
+     - The pair at L 1 um with the same W/L (12 and 48 um wide, 12 and 48 um2), the vb1 reference drawn at
+       the centre of M1's row: 6.13 to 6.94 mA over 30 samples (margins.toml, op bench, tt, schematic).
+     - margins.toml, the project's row i_core_mm (op bench, 30 samples at tt, 5.9 to 7.2 mA)
+   * - 15
+     - The vbs replica sink has 41 mV of Vds - Vdsat at ss_hot and 75 mV at ss_cold; the filter's current
+       source has 0.15 V at ss_cold.
+     - moderate
+     - The replica's sink is a 12 kohm resistor, which needs no headroom, and the replica's resistor is
+       14 kohm. The least margin of every device that must saturate is 0.15 V, at the filter's current
+       source at ss_cold.
+     - margins.toml, the project's row sat_margin (op bench, at least 0.1 V at every corner)
+   * - 16
+     - The well junctions of body-isolated devices are left out of the schematics.
+     - moderate
+     - The filter's follower (n-well on out) and the buffer's follower (p-well over deep n-well) carry their
+       junctions as named capacitors from the kit's zero-bias cj and cjsw at the estimated well area and
+       perimeter. The input's fast-charge switch is now a low-Vt nfet with its body on vss, so the core has
+       no deep n-well; the replica pfet's n-well on rep is in the extracted core.
+     - every row of okatank.toml, with the capacitors in
+   * - 17
+     - On a 60 us supply ramp the core is within 2% only 75 us after the ramp; 30 us fails at ff_hot and
+       120 us at ss_cold, because the charge timer starts with the reference.
+     - serious
+     - The timer starts from a supply detector (vn against the divided supply, 1.35 to 1.45 V) and the gate
+       resistor is 10 kohm, so the gate follows vb1 within about 4 mV on a 60 us ramp.
+     - okatank.toml, the project's row startup_slow (startup_ramp bench, 60 us and 1 ms, every corner)
+   * - 18
+     - A 2 us drop to 0 V leaves the timer at 0.66 V (77 us to settle at tt); a 20 us dip to 0.65 V at
+       ss_cold leaves the start-up node high, so the reference restarts 24 us late.
+     - serious
+     - The start-up node holds no state (a resistor pulls it down whenever the reference stops), and the
+       detector's output, with hysteresis, clears the timer and the start-up node through low-Vt nfets.
+       The detector's comparator sits over a device gated by vn, so it cannot hold the supply good once the
+       reference has stopped.
+     - okatank.toml, the project's row startup_dip (startup_dip bench: 0 V and 0.65 V for 2 us and 20 us,
+       every corner)
+   * - 19
+     - The range pin reaches thin-oxide inverter gates with no protection.
+     - moderate
+     - okt_pad_range at the level above: diodes to both rails, a 1.9 kohm res_high_po and a second pair of
+       small diodes before the gates. Every bench drives range through it.
+     - every bench that drives range (ac, noise, power, chain, op)
+   * - X1
+     - At the crossings, the replica sink ran out of saturation with slow transistors and low resistors at
+       1.62 V and 105 C (29 mV), and the filter's headroom fell to 0.238 V with typical passives at ss_cold.
+     - moderate
+     - The resistor sink and the 14 kohm replica resistor of case 15.
+     - margins.toml rows sat_margin and sk_headroom at ss_cold_rc_typical and ss_hot_rc_low in CI;
+       doc/crossings.md (`make crossings`)
+   * - X2
+     - With the core extracted, S11 rose to -7.90 dB at ss_hot (90 MHz), because the drawn input added
+       capacitance and the loop's centre fell to about 72 MHz at the slow corners.
+     - serious
+     - Lg from 176 to 165 nH on the board recentres the loop: -9.10 dB worst (ss_hot).
+     - okatank.toml rows s11_hi and s11_lo at every corner, extracted core

@@ -107,7 +107,7 @@ resistors and M3 rose from 15% to 26% of the output noise. M3 went from w=100 to
 **Supply current spread 7.6% sigma over mismatch (scratch op deck, 16 samples at tt, schematic).** Every
 block's current moved together: the beta multiplier's nfet pair at L 0.3 um (1 um2) puts its Vt mismatch
 across 70 mV on the resistor. The pair went to L 1 um at the same W/L (12 and 48 um wide): 2.5% sigma,
-6.11 to 7.01 mA over 30 samples (op bench, tt, schematic), while gm1 still spans 42.7 to 63.5 mS over the
+6.13 to 6.94 mA over 30 samples (op bench, tt, schematic), while gm1 still spans 42.7 to 63.5 mS over the
 corners against 43.6 to 63.3 mS before.
 
 ## Start-up and supply dips
@@ -141,3 +141,32 @@ timer are long-channel, so chg releases the switch over about 100 ns.
 and the sink's own Vdsat took the rest of the supply. The sink is now a 12 kohm resistor, which needs no
 headroom, and the replica resistor is 14 kohm for the filter's headroom (0.258 V at ss_cold with typical
 passives, 0.265 V at ss_cold).
+
+## Layout and extraction
+
+**Via1 on narrow strips failed metal enclosure (okt_gain, Magic DRC).** Via1 on 0.23 um strips missed the
+one-direction enclosure rule of metal 1 and metal 2. Both metals now run 0.05 um past each via along the
+strip.
+
+**Ring contacts collided where generated devices abut (okt_gain, Magic DRC).** The generator's left and top
+ring contacts clash at a device's corner when rings are shared. Only one device of each abutted group draws
+ring contacts.
+
+**Via2 under the MIM layer (okt_gain, Magic DRC).** Via2 may not sit under a MIM, and other metal 3 must
+keep 1.34 um from it. The vdd strap to C2's bottom plate goes through a metal 3 tab beside the capacitor.
+
+**Blocks stopped matching once the core was written (signoff extract, okt_core).** The core script ended
+with `writeall`, which wrote the blocks' generated cells again after Magic had rescaled its internal grid
+for them, and left them unlike the cells that their own scripts had drawn. The core script now saves only
+okt_core, and `make layout` starts from an empty build/layout, since cells left from an earlier run can
+share a generated name.
+
+**S11 -7.90 dB at ss_hot on the extracted core (ac bench, signoff run okatank.toml).** The drawn input
+stage added capacitance at the gate and source, and the loop's centre fell to about 72 MHz at the slow
+corners and 78 MHz at tt. Lg went from 176 to 165 nH: -9.10 dB worst (ss_hot), -12.72 dB at tt.
+
+**Chain transient of 10 minutes a corner on the extracted core.** The extracted core holds each finger as
+its own transistor (612 against about 60 in the schematic), and the chain ran at a fixed 0.25 ns step over
+32 us. It now lets the truncation error set the step, with trtol=1 and reltol=1e-4: 72 s at tt, and the
+high-range gain within 0.01 dB of the fixed-step run (37.185 against 37.190 dB, chain bench, tt, extracted
+core). The low-range gain moved by 0.06 dB.
