@@ -25,6 +25,18 @@ if i_core < 3.4
   quit 1
 end
 
+* supply current by block
+let i_input = @m.xdut.xchain.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let i_gain = @m.xdut.xchain.xcore.xgain.xm3.msky130_fd_pr__nfet_01v8[id]*1e3
+let i_filter = @m.xdut.xchain.xsk.xmf.msky130_fd_pr__pfet_01v8[id]*1e3
+let i_buffer = @m.xdut.xchain.xbuf.xmf.msky130_fd_pr__nfet_01v8[id]*1e3
+let i_bias = i_core - i_input - i_gain - i_filter - i_buffer
+echo "i_input_ma = $&i_input"
+echo "i_gain_ma = $&i_gain"
+echo "i_filter_ma = $&i_filter"
+echo "i_buffer_ma = $&i_buffer"
+echo "i_bias_ma = $&i_bias"
+
 * devices that must stay saturated, Vds - Vdsat of each (ngspice gives both as magnitudes for a pfet); switches, logic, the start-up and the
 * detector's comparator are left out
 let margins = vector(20)

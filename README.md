@@ -10,68 +10,87 @@ of "Development of Integrated Preamplifier for High-Frequency Ultrasonic Transdu
 Receiver" (IEEE Transactions on Ultrasonics, Ferroelectrics and Frequency Control, 2011), sections II.A to II.C.
 
 ```
- 50 ohm port ─ Cdc ─ Lg ─ pad ─┬─ okt_lna: M1 + M2 cascode, Cgs_add ─ pad ─ L1, tank 1
+ 50 ohm port ─ Cdc ─ Lg ─ pad ─┬─ okt_lna: M1 + M2 cascode, vb1 reference in M1's row, Cgs_add ─ pad ─ L1, tank 1
  (board)                       │        M1 source ─ pad ─ Ls ─ gnd
-                               │  okt_gain: Cc, M3 ─ pad ─ L2, tank 2 ─ range: MP + R_sh
-                               │  okt_bias: beta multiplier, start-up, vb1 vb2 vbs vbb vbp
-                               └─ okt_core (the three above)
+ range ─ okt_pad_range ────────┤  okt_gain: Cc, M3 ─ pad ─ L2, tank 2 ─ range: MP + R_sh
+                               │  okt_bias: beta multiplier, start-up, supply detector and timer, vb1 vb2 vbs vbb vbp
+                               └─ okt_core (the three above, drawn and extracted)
  tank 2 ─ Cc2 ─ okt_sk (pfet follower Sallen-Key, 130 MHz) ─ okt_buf (nfet follower) ─ out ─ 2 pF ADC
 ```
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone (signoff run signoff/okatank.toml,
-every bench at the five corners, 30 fixed-seed mismatch samples for the step). Every row is judged on the
-schematic: the core is not drawn yet. The verdict of that run is SIGNOFF OPEN, because the model bench is
-not built yet (signoff/pending lists it with every other open part).
+The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME (make test: the
+bench proofs, `make layout`, then `signoff run` on signoff/core.toml, signoff/okatank.toml and
+signoff/margins.toml, every bench at the five corners and 30 fixed-seed mismatch samples where a row asks
+for them). In okatank.toml the core okt_core is simulated from its layout, extracted with capacitance by
+`signoff`, while the filter, the buffer and the pads are schematic; `signoff` itself labels such a row "on
+the schematic" because part of its netlist is. core.toml judges the drawn core alone (DRC zero, LVS match,
+okt_core.area_um2 = 50582 um2). margins.toml judges the operating point on the schematic, since an extracted
+netlist renames the devices that its bench reads. The verdicts were SIGNOFF PASS for core.toml and
+margins.toml, and SIGNOFF OPEN for okatank.toml, because the model bench is not built yet (signoff/pending
+lists it with every other open part).
 
 | figure (bench) | limit | tt | worst | worst at | netlist |
 |---|---|---|---|---|---|
-| gain_hi: high-range gain at 80 MHz (ac) | at least 20 dB | 39.60 dB | 37.90 dB | ss_hot | schematic |
-| gain_step: step between ranges at 80 MHz (ac) | 10 to 14 dB | 12.59 dB | 12.34 to 12.59 dB | ss_hot, tt | schematic |
-| gain_step_mm: step under mismatch, 30 samples (ac) | 10 to 14 dB | | 12.45 to 12.67 dB | tt | schematic |
-| flat_hi: high-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.96 dB | 3.24 dB | ff_hot | schematic |
-| flat_lo: low-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.03 dB | 2.30 dB | ff_hot | schematic |
-| nf_hi: high-range noise figure at 80 MHz (noise) | at most 4 dB | 2.15 dB | 3.33 dB | ss_hot | schematic |
-| s11_hi: worst S11, 70 to 90 MHz, high range (ac) | at most -8 dB | -12.75 dB | -8.95 dB | ss_hot | schematic |
-| s11_lo: worst S11, 70 to 90 MHz, low range (ac) | at most -8 dB | -12.75 dB | -8.96 dB | ss_hot | schematic |
-| power_hi: supply power, high range (power) | at most 25 mW | 15.05 mW | | tt only | schematic |
-| power_lo: supply power, low range (power) | at most 25 mW | 15.05 mW | | tt only | schematic |
-| function_tt: chain transient, 80 MHz burst (chain) | at least 20 dB | 39.58 dB | | tt only | schematic |
-| function: chain transient, every corner (chain) | at least 20 dB | 39.58 dB | 37.87 dB | ss_hot | schematic |
-| sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 5.54 dB | 5.34 dB | ss_hot | schematic |
-| startup: ramp end to core current within 2% (startup) | at most 10 us | 0.44 us | 3.54 us | ss_cold | schematic |
-| sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.41 V | 0.29 V | ss_cold | schematic |
-| sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.93 MHz | | tt only | schematic |
+| gain_hi: high-range gain at 80 MHz (ac) | at least 20 dB | 37.20 dB | 35.00 dB | ss_hot | extracted core |
+| gain_step: step between ranges at 80 MHz (ac) | 10 to 14 dB | 12.39 dB | 12.08 to 12.39 dB | ss_hot, tt | extracted core |
+| gain_step_mm: step under mismatch, 30 samples (ac) | 10 to 14 dB | | 12.29 to 12.52 dB | tt | extracted core |
+| flat_hi: high-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.80 dB | 3.37 dB | ss_hot | extracted core |
+| flat_lo: low-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.23 dB | 2.45 dB | ff_hot | extracted core |
+| nf_hi: high-range noise figure at 80 MHz (noise) | at most 4 dB | 2.37 dB | 3.69 dB | ss_hot | extracted core |
+| s11_hi: worst S11, 70 to 90 MHz, high range (ac) | at most -8 dB | -12.72 dB | -9.10 dB | ss_hot | extracted core |
+| s11_lo: worst S11, 70 to 90 MHz, low range (ac) | at most -8 dB | -12.72 dB | -9.11 dB | ss_hot | extracted core |
+| power_hi: supply power, high range (power) | at most 25 mW | 11.79 mW | | tt only | extracted core |
+| power_lo: supply power, low range (power) | at most 25 mW | 11.79 mW | | tt only | extracted core |
+| function_tt: chain transient, 80 MHz burst (chain) | at least 20 dB | 37.21 dB | | tt only | extracted core |
+| function: chain transient, every corner (chain) | at least 20 dB | 37.21 dB | 35.03 dB | ss_hot | extracted core |
+| sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 5.70 dB | 5.50 dB | ss_hot | extracted core |
+| startup: 10 us ramp's end to core current within 2% (startup) | at most 10 us | 2.89 us | 7.19 us | ss_cold | extracted core |
+| startup_slow: 60 us and 1 ms ramps (startup_ramp) | at most 10 us | 0 us | 0 us | every corner and ramp | extracted core |
+| startup_dip: dips to 0 and 0.65 V for 2 and 20 us (startup_dip) | at most 10 us | | 4.70 us | ss_hot, 20 us at 0 V | extracted core |
+| i_core: supply current, high range (power) | at most 6.8 mA | 6.55 mA | | tt only | extracted core |
+| sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.43 V | 0.27 V | ss_cold | extracted core |
+| sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.48 MHz | | tt only | extracted core |
+| core_gain: port to tank 2 at 80 MHz, core alone (core) | at least 20 dB | 38.83 dB | 37.64 dB | ss_hot | extracted core |
+| sat_margin: least Vds - Vdsat (op) | at least 0.1 V | 0.27 V | 0.14 V | ss_cold_rc_typical | schematic |
+| i_core_mm: supply current, 30 samples (op) | 5.9 to 7.2 mA | 6.55 mA | 6.13 to 6.94 mA | tt | schematic |
+| sk_headroom in margins.toml (sk_loop) | at least 0.25 V | 0.43 V | 0.26 V | ss_cold_rc_typical | schematic |
 | model_agree: model against transistors (model) | at most 1 dB | not built | | | |
 | iip3_lo: low-range IIP3, stretch (model) | at least -5 dBm | not built | | | |
 | pe_bw_hi: pulse-echo bandwidth, stretch (model) | at least 45 % | not built | | | |
 
-The supply current at tt is 8.36 mA (power bench, schematic), above the plan's 6.8 mA, because M1 runs at
-4.2 mA for noise margin at ss_hot.
+The supply current at tt is 6.55 mA (power bench, extracted core): M1 and M2 3.97 mA, M3 0.86 mA, the
+filter 0.63 mA, the buffer 0.74 mA and the bias lines 0.33 mA (op bench in margins.toml, tt, schematic). The sign-off
+rows at the crossings of the specification's ranges are in doc/crossings.md.
 
 ## Set-up
 
 ```
 bash .ci/run        # installs what is missing, then runs the test command
-make test           # the test command: bench proofs (pytest), then signoff run signoff/okatank.toml
+make test           # the test command: bench proofs (pytest), make layout, then signoff run on
+                    # signoff/core.toml, signoff/okatank.toml and signoff/margins.toml
 ```
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under
-`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed stands in `signoff/pending`, which `.ci/run` prints.
+The project needs `signoff`, the machine's sign-off command, with ngspice 45, Magic, Netgen, KLayout and the
+SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `.ci/run` prints.
 
-Other targets: `make chain` (the whole chain's transient at the typical corner), `make bench B=ac C=ss_hot`
-(one bench at one corner), `make gmid` (the gm/ID, fT and ID/W tables that every device was sized from,
-written to build/gmid/).
+Other targets: `make layout` (the core's layout into build/layout/), `make crossings` (every bench at the
+crossings of the specification's ranges, outside CI, written to doc/crossings.md), `make chain` (the whole
+chain's transient at the typical corner), `make bench B=ac C=ss_hot` (one bench at one corner), `make gmid`
+(the gm/ID, fT and ID/W tables that every device was sized from, written to build/gmid/).
+`python3 tools/layout_png.py okt_core` draws doc/okt_core_layout.png from the GDS that `signoff extract`
+writes.
 
 ## Files
 
 | path | what |
 |---|---|
-| ip/ | one block a file: okt_lna, okt_gain, okt_bias, okt_core, okt_sk, okt_buf, okt_pad, and okatank (the level above) |
-| bench/ | ngspice benches (ac, noise, power, chain, sk_loop, startup), the board and the transducer model |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | proofs of the benches' measurements on networks of known answer (tests/cases/) |
-| tools/gmid.py | the sizing tables |
-| doc/ | the design review and the design notes |
+| ip/ | one block a file: okt_lna, okt_gain, okt_bias, okt_core, okt_sk, okt_buf, okt_pad, okt_pad_range, and okatank (the level above) |
+| layout/ | Magic scripts that draw okt_lna, okt_gain and okt_bias from the kit's device generators, and okt_core, which places and wires them |
+| bench/ | ngspice benches (ac, noise, power, chain, sk_loop, startup, startup_ramp, startup_dip, op, core), the board and the transducer model |
+| signoff/ | the sign-off configurations (okatank, core, margins, and the crossings outside CI), the locked limits and the pending list |
+| tests/ | proofs of the benches' measurements on networks of known answer (tests/cases/), and the planted faults (tests/faults/) |
+| tools/ | the sizing tables (gmid.py), the layout picture (layout_png.py) and the crossings table (crossings_table.py) |
+| doc/ | the design review, the design notes, the crossings and the layout picture |
