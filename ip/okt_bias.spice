@@ -1,8 +1,8 @@
 .subckt okt_bias vb1 vb2 vbs vbb vbp chg vdd vss
 
 * constant-gm core
-xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ L 1 for matching: 12 um2 keeps the current spread near 2.5% over mismatch
-xmn2 vp vn rs vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 4x mn1, so gm of mn1 is 1/rs
+xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87 $ L 1 for matching: 12 um2 keeps the current spread near 2.5% over mismatch
+xmn2 vp vn rs vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=7.83 as=7.83 pd=56.61 ps=56.61 $ 4x mn1, so gm of mn1 is 1/rs
 xrs rs vss vss sky130_fd_pr__res_high_po w=1.41 l=9.1 $ 2.4k, sets 30 uA at tt
 xmpa vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ 0.6 uA/um, L 1 table, low vsg for 1.62 V
 xmpb vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ matches mpa
@@ -41,7 +41,7 @@ xsb boost chg vb1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175
 
 * vb2 line
 xp2 vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=7 ad=9.28 as=9.28 pd=66.3 ps=66.3 $ 7 fingers, 35 uA
-xn2 vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ m3 over 20, gm/id 13
+xn2 vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ m3 over 20, gm/id 15
 
 * vbb line
 xp3 vbb vp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=7 ad=9.28 as=9.28 pd=66.3 ps=66.3 $ 7 fingers, 35 uA

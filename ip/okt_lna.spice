@@ -3,7 +3,7 @@
 * input pair
 xm1 x g s vss sky130_fd_pr__nfet_01v8 w=490 nf=98 l=0.3 ad=71.775 as=71.775 pd=523.71 ps=523.71 $ 32.7x xref, 4 mA at gm/id 13, L 0.3 table; the current sets M1's share of the noise
 xref vb vb vss vss sky130_fd_pr__nfet_01v8 w=15 nf=3 l=0.3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ vb1 reference, same finger as m1, drawn at the centre of m1's row
-xm2 t1 vdd x vss sky130_fd_pr__nfet_01v8 w=240 nf=48 l=0.15 ad=35.525 as=35.525 pd=259.21 ps=259.21 $ gm/id about 11 at 4.2 mA, L 0.15 table, low vgs for m1 headroom
+xm2 t1 vdd x vss sky130_fd_pr__nfet_01v8 w=240 nf=48 l=0.15 ad=35.525 as=35.525 pd=259.21 ps=259.21 $ gm/id about 11 at 4 mA, L 0.15 table, low vgs for m1 headroom
 
 * gate-source padding
 xcgs1 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 12 units, 21.7p: ctot about 22.5p with cgs1 and pad, loop q 0.9

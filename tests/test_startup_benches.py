@@ -9,8 +9,7 @@ KNOWN_READY_US = 2.0 * math.log(5)
 
 # each bench with the time its supply reaches its final value, as the deck writes it
 BENCHES = [
-    ("startup", ".param settle_from=10u\n"),
-    ("startup_ramp", ".param settle_from={ramp}\n"),
+    ("startup", ".param settle_from={ramp}\n"),
     ("startup_dip", ".param settle_from={42u+hold}\n"),
 ]
 
@@ -26,7 +25,7 @@ def test_ready_after_the_supply_settles(bench, params, case):
 
 
 def test_slow_ramp_is_measured_from_its_end():
-    code, output = run("startup_ramp", "settling_load", params=".param settle_from={ramp}\n.param ramp=1m\n")
+    code, output = run("startup", "settling_load", params=".param settle_from={ramp}\n.param ramp=1m\n")
     assert code == 0, output[-2000:]
     values = figures(output, ["ready_us", "ramp_us"])
     assert values["ramp_us"] == pytest.approx(1000.0, rel=1e-6)
@@ -39,7 +38,7 @@ def test_deep_dip_is_measured_from_the_return():
     assert figures(output, ["ready_us"])["ready_us"] == pytest.approx(KNOWN_READY_US, abs=0.1)
 
 
-@pytest.mark.parametrize("bench", ["startup", "startup_ramp", "startup_dip"])
+@pytest.mark.parametrize("bench", ["startup", "startup_dip"])
 def test_dead_bias_voids_the_run(bench):
     code, output = run(bench, "dead_load")
     assert code != 0

@@ -9,8 +9,9 @@ were not kept; the chain-level figures come from `signoff sim` or `signoff run` 
 **ESD diodes upset the operating point.** With the kit's default series term, the input node sat 77 mV low
 and M1 ran at 0.95 mA instead of 3 mA. The default series resistance of diode_pw2nd_05v5 and
 diode_pd2nw_05v5 is near zero ohm, which the solver handles badly. The diodes carry rs_int=0, as the kit's own
-ESD cells do. The deep n-well diode model has the same fault and cannot be set that way, so the well junctions
-are not in the schematics yet (listed in signoff/pending).
+ESD cells do. The deep n-well diode model has the same fault and cannot be set that way, so the body-isolated
+devices of the schematic blocks carry their well junctions as named capacitors from the kit's zero-bias cj and
+cjsw, and the drawn core carries its own in the extraction.
 
 **The fast-charge switch did not charge the DC block at ss_cold.** With its body at vss, the nfet across the
 gate resistor had 9 kohm on-resistance at 1.62 V and -40 C, because passing 0.8 V with a 1.62 V gate leaves it
