@@ -46,7 +46,7 @@ lists it with every other open part).
 | function_tt: chain transient, 80 MHz burst (chain) | at least 20 dB | 37.21 dB | | tt only | extracted core |
 | function: chain transient, every corner (chain) | at least 20 dB | 37.21 dB | 35.03 dB | ss_hot | extracted core |
 | sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 5.70 dB | 5.50 dB | ss_hot | extracted core |
-| startup: 10 us ramp's end to core current within 2% (startup) | at most 10 us | 2.89 us | 7.19 us | ss_cold | extracted core |
+| startup: 10 us ramp's end to core current within 2% (startup) | at most 10 us | 2.88 us | 7.18 us | ss_cold | extracted core |
 | startup_slow: 60 us and 1 ms ramps (startup_ramp) | at most 10 us | 0 us | 0 us | every corner and ramp | extracted core |
 | startup_dip: dips to 0 and 0.65 V for 2 and 20 us (startup_dip) | at most 10 us | | 4.70 us | ss_hot, 20 us at 0 V | extracted core |
 | i_core: supply current, high range (power) | at most 6.8 mA | 6.55 mA | | tt only | extracted core |
@@ -89,7 +89,7 @@ writes.
 |---|---|
 | ip/ | one block a file: okt_lna, okt_gain, okt_bias, okt_core, okt_sk, okt_buf, okt_pad, okt_pad_range, and okatank (the level above) |
 | layout/ | Magic scripts that draw okt_lna, okt_gain and okt_bias from the kit's device generators, and okt_core, which places and wires them |
-| bench/ | ngspice benches (ac, noise, power, chain, sk_loop, startup, startup_ramp, startup_dip, op, core), the board and the transducer model |
+| bench/ | ngspice benches (ac, noise, power, chain, sk_loop, startup for every supply ramp, startup_dip, op, core), the board and the transducer model |
 | signoff/ | the sign-off configurations (okatank, core, margins, and the crossings outside CI), the locked limits and the pending list |
 | tests/ | proofs of the benches' measurements on networks of known answer (tests/cases/), and the planted faults (tests/faults/) |
 | tools/ | the sizing tables (gmid.py), the layout picture (layout_png.py) and the crossings table (crossings_table.py) |
