@@ -72,8 +72,9 @@ signoff/pending.
    * - 9
      - Low-range IIP3 of -5 dBm would put 1.4 V peak on M3's gate against 0.2 V of linear swing.
      - minor (stretch)
-     - Printed unmet with its figure from the model; it gates nothing.
-     - model bench (not built yet, in signoff/pending)
+     - Printed unmet with its figure from the model; it gates nothing. The model gives -24.4 dBm at tt
+       (model bench, two tones over 24 dB of input), and the second stage sets it.
+     - model bench, stretch row iip3_lo; listed in signoff/pending
    * - 10
      - High-range gain at ss_hot falls to 19.6 to 21.8 dB by hand once the Butterworth loss is counted.
      - serious
@@ -83,7 +84,8 @@ signoff/pending.
      - The noise formula was twice the matched result, and stage 2 adds about 0.6 dB with tank 1 detuned.
      - minor
      - Equations corrected. The model takes stage 2's noise from its block simulation.
-     - noise bench row nf_hi at every corner; the model's noise (not built yet)
+     - noise bench row nf_hi at every corner; the model's noise against .noise in the model bench
+       (nf_db against nf_tr_db, within 0.03 dB at every corner)
    * - 12
      - Two centres for the input loop (81 and 86 MHz) give -7.3 dB S11 at 70 MHz at tt.
      - serious (part of 1)

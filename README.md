@@ -27,9 +27,11 @@ for them). In okatank.toml the core okt_core is simulated from its layout, extra
 `signoff`, while the filter, the buffer and the pads are schematic; `signoff` itself labels such a row "on
 the schematic" because part of its netlist is. core.toml judges the drawn core alone (DRC zero, LVS match,
 okt_core.area_um2 = 50582 um2). margins.toml judges the operating point on the schematic, since an extracted
-netlist renames the devices that its bench reads. The verdicts were SIGNOFF PASS for core.toml and
-margins.toml, and SIGNOFF OPEN for okatank.toml, because the model bench is not built yet (signoff/pending
-lists it with every other open part).
+netlist renames the devices that its bench reads. The model rows come from the model bench, whose
+parameters are block simulations on the same netlist at the same corner. The verdicts were SIGNOFF PASS for
+all three configurations. The two stretch rows gate nothing and are printed unmet; signoff/pending lists
+them with their figures. The datasheet, doc/datasheet.md, has every figure with its run, the model's
+figures at each corner, the characterisation and the plots.
 
 | figure (bench) | limit | tt | worst | worst at | netlist |
 |---|---|---|---|---|---|
@@ -56,9 +58,9 @@ lists it with every other open part).
 | sat_margin: least Vds - Vdsat (op) | at least 0.1 V | 0.27 V | 0.14 V | ss_cold_rc_typical | schematic |
 | i_core_mm: supply current, 30 samples (op) | 5.9 to 7.2 mA | 6.55 mA | 6.13 to 6.94 mA | tt | schematic |
 | sk_headroom in margins.toml (sk_loop) | at least 0.25 V | 0.43 V | 0.26 V | ss_cold_rc_typical | schematic |
-| model_agree: model against transistors (model) | at most 1 dB | not built | | | |
-| iip3_lo: low-range IIP3, stretch (model) | at least -5 dBm | not built | | | |
-| pe_bw_hi: pulse-echo bandwidth, stretch (model) | at least 45 % | not built | | | |
+| model_agree: model's peak gain against transistors' (model) | at most 1 dB | 0.09 dB | 0.12 dB | ff_cold | model and extracted core |
+| iip3_lo: low-range IIP3, stretch (model) | at least -5 dBm | -24.37 dBm, unmet | | tt only | model |
+| pe_bw_hi: pulse-echo bandwidth, stretch (model) | at least 45 % | 44.22 %, unmet | | tt only | model |
 
 The supply current at tt is 6.55 mA (power bench, extracted core): M1 and M2 3.97 mA, M3 0.86 mA, the
 filter 0.63 mA, the buffer 0.74 mA and the bias lines 0.33 mA (op bench in margins.toml, tt, schematic). The sign-off
@@ -80,8 +82,10 @@ Other targets: `make layout` (the core's layout into build/layout/), `make cross
 crossings of the specification's ranges, outside CI, written to doc/crossings.md), `make chain` (the whole
 chain's transient at the typical corner), `make bench B=ac C=ss_hot` (one bench at one corner), `make gmid`
 (the gm/ID, fT and ID/W tables that every device was sized from, written to build/gmid/).
-`python3 tools/layout_png.py okt_core` draws doc/okt_core_layout.png from the GDS that `signoff extract`
-writes.
+`make plots` runs the model bench at the five corners and draws the datasheet's curves into doc/plots/
+(tools/plots.py, which needs matplotlib), then doc/okt_core_layout.png from the GDS that `signoff extract` writes
+(tools/layout_png.py). `make characterise` runs the characterisation of the datasheet outside CI
+(tools/characterise.py, benches in characterise/) and writes doc/characterisation.md.
 
 ## Files
 
@@ -91,6 +95,8 @@ writes.
 | layout/ | Magic scripts that draw okt_lna, okt_gain and okt_bias from the kit's device generators, and okt_core, which places and wires them |
 | bench/ | ngspice benches (ac, noise, power, chain, sk_loop, startup for every supply ramp, startup_dip, op, core), the board and the transducer model |
 | signoff/ | the sign-off configurations (okatank, core, margins, and the crossings outside CI), the locked limits and the pending list |
-| tests/ | proofs of the benches' measurements on networks of known answer (tests/cases/), and the planted faults (tests/faults/) |
-| tools/ | the sizing tables (gmid.py), the layout picture (layout_png.py) and the crossings table (crossings_table.py) |
-| doc/ | the design review, the design notes, the crossings and the layout picture |
+| model/ | the chain's model in Python: the raw-file reader, block parameters, gain and noise equations, distortion, the two-tone and pulse-echo records, the model bench and its block decks (model/decks/) |
+| characterise/ | the characterisation benches and their configuration, outside CI |
+| tests/ | proofs of the benches' and the model's measurements on networks of known answer (tests/cases/), and the planted faults (tests/faults/) |
+| tools/ | the sizing tables (gmid.py), the layout picture (layout_png.py), the datasheet's curves (plots.py), the characterisation (characterise.py) and the crossings table (crossings_table.py) |
+| doc/ | the datasheet and its plots, the characterisation, the design review, the design notes, the crossings and the layout picture |

@@ -171,3 +171,45 @@ its own transistor (612 against about 60 in the schematic), and the chain ran at
 32 us. It now lets the truncation error set the step, with trtol=1 and reltol=1e-4: 72 s at tt, and the
 high-range gain within 0.01 dB of the fixed-step run (37.185 against 37.190 dB, chain bench, tt, extracted
 core). The low-range gain moved by 0.06 dB.
+
+## Model
+
+**The block decks read 1.7 mA of core current and stopped (model/decks, tt).** The decks hold the tank
+pins with their own sources, so the tanks' current no longer passes through the supply source. The
+decks now add the tank sources' currents to the supply's before they judge the bias.
+
+**The model bench deleted the run folder's own log (signoff sim okatank.toml model).** Its clean-up of
+results left by an earlier run removed every log in the folder, the sign-off command's too. It now
+removes only its own raw files and deck logs.
+
+**Model peak gain 0.64 dB under the transistors at tt and 0.41 dB at ss_hot, with the filter as a pure
+biquad (model bench).** The filter's response falls to a notch near 300 MHz and rises again to about 0.09:
+its capacitors and the follower's gate carry the input straight through. A biquad fitted to 200 MHz
+missed by 0.7 dB at 80 MHz, and one fitted to the corner alone by up to 1.5 dB at 110 MHz at ss_hot. The
+filter is now a biquad with a pair of zeros, fitted up to 200 MHz: within 0.1 dB from 40 to 160 MHz at tt
+and ss_hot, and the model's peak within 0.12 dB of the transistors' at every corner (okatank.toml,
+model_agree, extracted core).
+
+**No clipping window for the buffer at ss_cold (model bench).** At 1.62 V the filter's output reaches
+the supply 0.27 V above its operating point, before the buffer's own gain has halved, and the window
+search asked for points beyond the sweep. The sweep's end now bounds the window, since the filter clips
+the buffer there.
+
+**The planted buffer fault and the model (tests/faults/buffer_sink_tenth.patch).** With the buffer sink
+entered at a tenth of its size, the ac bench gives flat_hi 4.52 dB at ss_hot (limit 4 dB, extracted core),
+and `signoff run signoff/okatank.toml` reports the fault caught by flat_hi. The model bench on the patched
+copy (`signoff sim signoff/okatank.toml model --corner tt`, extracted core) moves the model's peak
+high-range gain from 37.31 to 35.75 dB and the transistors' from 37.22 to 35.74 dB, and the pulse-echo
+bandwidth from 44.2% to 43.6%.
+
+**Pulse-echo bandwidth 44.2% at tt against the stretch 45% (model bench, tt).** The transducer alone
+gives 49.8% into 50 ohm in the same run, and the chain's tanks narrow it. Runs of the model with one part
+changed at a time, from the tt parameters: the filter's poles 10% higher 44.7%, tank 2's capacitance 15%
+lower 44.8%, tank 1's Q two-thirds 43.3%, tank 2's Q two-thirds 46.0% at 3.4 dB less gain and 0.4 dB
+less ripple. Only the last reaches 45%, and it needs R2 and R_sh redrawn in the core for the same gain
+step. It is not built in this release, and the row stays unmet in signoff/pending.
+
+**Low-range IIP3 -24.4 dBm at tt against the stretch -5 dBm (model bench, tt).** Stage 1 has 28.4 dB of
+gain from the available port voltage to tank 1 at 80 MHz (model, tt), so at the intercept each tone is
+0.50 V at tank 1, and tank 1 reaches M3's gate through Cc. Design review case 9 showed by hand that -5 dBm
+needs about 1.4 V peak there, against 0.2 V of linear swing. The row stays unmet in signoff/pending.

@@ -1,0 +1,163 @@
+# okatank datasheet
+
+okatank is one receive channel for a handheld ultrasound imager: a 1.8 V SKY130 preamplifier for an 80 MHz
+transducer, from a 50 ohm port to a 2 pF ADC input. The input stage is an inductively degenerated
+common-source cascode matched to 50 ohm by off-chip gate and source inductors and an on-chip MIM
+gate-source capacitor, loaded by an RLC tank. A tank-loaded common-source second stage follows, and a range
+pin switches a res_high_po shunt across its tank for about 12 dB less gain. A source-follower Sallen-Key
+low-pass near 130 MHz and a source-follower buffer drive the load. There is no global feedback. A
+constant-gm beta multiplier with start-up biases every stage. The technique follows "Development of
+Integrated Preamplifier for High-Frequency Ultrasonic Transducers and Low-Power Handheld Receiver" (IEEE
+Transactions on Ultrasonics, Ferroelectrics and Frequency Control, 2011), sections II.A to II.C.
+
+## Block diagram
+
+```
+                 board                         chip
+ 50 ohm port ─ Cdc ─ Lg ─┤in├─ M1/M2 cascode ──┤t1├─ L1 ─ vdd        tank 1 (R1, C1 on chip)
+                         │    Cgs_add, vb1 ref
+                         └┤s├─ Ls ─ gnd
+                              M3 (via Cc) ─────┤t2├─ L2 ─ vdd        tank 2 (R2, C2 on chip)
+ range ─┤range├─ inverters ─ MP + R_sh across tank 2
+                              Cc2 ─ okt_sk (pfet follower Sallen-Key, 130 MHz)
+                                  ─ okt_buf (nfet follower) ─┤out├─ 2 pF ADC
+                              okt_bias: beta multiplier, start-up, supply detector, vb1 vb2 vbs vbb vbp
+```
+
+okt_core (input stage okt_lna, second stage okt_gain with the range switch, bias okt_bias) is drawn and
+extracted. The filter okt_sk, the buffer okt_buf and the pads okt_pad and okt_pad_range are schematic.
+
+## Pins
+
+| pin | direction | connects to | notes |
+|---|---|---|---|
+| in | input | gate inductor Lg, then the 1 nF DC block and the 50 ohm port | M1's gate through its pad; biased on chip through 10 kohm |
+| s | analog | source inductor Ls to ground | M1's source through its pad |
+| t1 | analog | tank inductor L1 to vdd | M2's drain, tank 1 |
+| t2 | analog | tank inductor L2 to vdd | M3's drain, tank 2 |
+| out | output | ADC input, 2 pF | buffer output, DC about 0.6 V at tt |
+| range | input | CMOS level | vdd: high range, 0: low range; through a protected pad |
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | ground | | |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.62 to 1.98 V, 1.8 V typical |
+| temperature | -40 to 105 C |
+| source | 50 ohm transducer port (the transducer is a Butterworth-Van Dyke model, 79.2 MHz, 50% bandwidth) |
+| load | 2 pF |
+| board | Lg 165 nH, Ls 22 nH, L1 440 nH, L2 750 nH, each with Q = 30 at 80 MHz; DC block 1 nF |
+| corners | tt (1.8 V, 27 C); ss_cold and ss_hot (1.62 V, -40 and 105 C, high R and C); ff_hot and ff_cold (1.98 V, 105 and -40 C, low R and C) |
+
+## Figures
+
+Every figure below comes from `.ci/run` on a clean clone (signoff run on signoff/okatank.toml, core.toml and
+margins.toml), at the five corners and with 30 fixed-seed mismatch samples where a row asks for them. The
+netlist column says what was simulated. "Extracted core" means okt_core from its layout with capacitance
+extracted, with the filter, the buffer and the pads as schematic (signoff labels such a row "on the
+schematic" because part of its netlist is). "Model" means the Python model of model/, with its parameters
+from block decks at the same corner on that same netlist.
+
+| row | bench | limit | typical (tt) | worst | worst at | netlist |
+|---|---|---|---|---|---|---|
+| gain_hi: high-range gain at 80 MHz | ac | at least 20 dB | 37.20 dB | 35.00 dB | ss_hot | extracted core |
+| gain_step: step between ranges at 80 MHz | ac | 10 to 14 dB | 12.39 dB | 12.08 dB | ss_hot | extracted core |
+| gain_step_mm: step, 30 mismatch samples | ac | 10 to 14 dB | | 12.29 to 12.52 dB | tt samples | extracted core |
+| flat_hi: high-range ripple, 60 to 100 MHz | ac | at most 4 dB | 2.80 dB | 3.37 dB | ss_hot | extracted core |
+| flat_lo: low-range ripple, 60 to 100 MHz | ac | at most 4 dB | 2.23 dB | 2.45 dB | ff_hot | extracted core |
+| nf_hi: high-range noise figure at 80 MHz | noise | at most 4 dB | 2.37 dB | 3.69 dB | ss_hot | extracted core |
+| s11_hi: worst S11, 70 to 90 MHz, high range | ac | at most -8 dB | -12.72 dB | -9.10 dB | ss_hot | extracted core |
+| s11_lo: worst S11, 70 to 90 MHz, low range | ac | at most -8 dB | -12.72 dB | -9.11 dB | ss_hot | extracted core |
+| power_hi: supply power, high range | power | at most 25 mW | 11.79 mW | | tt only | extracted core |
+| power_lo: supply power, low range | power | at most 25 mW | 11.79 mW | | tt only | extracted core |
+| function_tt: chain transient, 80 MHz burst | chain | at least 20 dB | 37.21 dB | | tt only | extracted core |
+| function: chain transient, every corner | chain | at least 20 dB | 37.21 dB | 35.03 dB | ss_hot | extracted core |
+| sk_stability: filter loop gain margin | sk_loop | at least 3 dB | 5.70 dB | 5.50 dB | ss_hot | extracted core |
+| startup: 10 us supply ramp to current within 2% | startup | at most 10 us | 2.88 us | 7.18 us | ss_cold | extracted core |
+| startup_slow: 60 us and 1 ms ramps | startup_ramp | at most 10 us | 0 us | 0 us | every corner | extracted core |
+| startup_dip: dips to 0 and 0.65 V for 2 and 20 us | startup_dip | at most 10 us | 2.72 us | 4.70 us | ss_hot, 20 us to 0 V | extracted core |
+| model_agree: model peak gain against transistors | model | at most 1 dB | 0.09 dB | 0.12 dB | ff_cold | model and extracted core |
+| iip3_lo: low-range IIP3, stretch | model | at least -5 dBm | -24.4 dBm, unmet | | tt only | model |
+| pe_bw_hi: pulse-echo -6 dB bandwidth, stretch | model | at least 45% | 44.2%, unmet | | tt only | model |
+| sk_headroom: filter current source headroom | sk_loop | at least 0.25 V | 0.43 V | 0.27 V | ss_cold | extracted core |
+| sk_corner: filter -3 dB frequency | sk_loop | 115 to 145 MHz | 129.5 MHz | | tt only | extracted core |
+| i_core: supply current, high range | power | at most 6.8 mA | 6.55 mA | | tt only | extracted core |
+| core_gain: port to tank 2, core alone (core.toml) | core | at least 20 dB | 38.83 dB | 37.64 dB | ss_hot | extracted core alone |
+| sat_margin: least Vds - Vdsat (margins.toml) | op | at least 0.1 V | 0.27 V | 0.14 V | ss at 1.62 V, -40 C, typical R and C | schematic |
+| i_core_mm: supply current, 30 samples (margins.toml) | op | 5.9 to 7.2 mA | 6.55 mA | 6.13 to 6.94 mA | tt samples | schematic |
+
+The two stretch rows gate nothing and are printed unmet. The low-range IIP3 is limited by the second
+stage, whose gate sees the first stage's 28 dB of gain. The pulse-echo bandwidth is set by the transducer
+(49.8% into a plain 50 ohm load, same model run) narrowed by the chain's tanks. The design notes record the
+model runs that were tried on both.
+
+## Model
+
+The model (model/) holds the chain's equations: the input loop as nodal equations at the gate and source
+pins with Lg, Ls, the DC block and the 50 ohm source; tank 1 and tank 2 with their inductors' loss; stage 2
+as a transconductance with its feedback capacitance; the Sallen-Key as a biquad with its feedthrough zeros;
+and the buffer as a single pole into 2 pF. Its parameters come from block decks (model/decks/) that the
+model bench runs through the corner's header and netlist, each written to its own raw file. The noise
+adds the 50 ohm source at 290 K, the inductors' loss, stage 1's own drain noise and the later stages'
+output noise, each taken from a .noise of its block. The distortion takes stage 1's drain current from a DC
+sweep of its gate, stage 2's current from an 80 MHz swing of tank 1, and the followers' transfer and
+clipping from a DC sweep of the filter's input, and runs the chain through them in the time domain.
+
+| figure (model bench) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| peak high-range gain, model | 37.31 dB | 35.54 dB | 35.06 dB | 37.77 dB | 38.39 dB |
+| peak high-range gain, transistors | 37.22 dB | 35.51 dB | 35.11 dB | 37.74 dB | 38.27 dB |
+| peak low-range gain, model against transistors | 25.03 / 24.93 dB | 23.31 / 23.23 dB | 22.98 / 22.92 dB | 25.67 / 25.57 dB | 26.10 / 25.98 dB |
+| noise figure at 80 MHz, model against transistors | 2.35 / 2.37 dB | 2.50 / 2.52 dB | 3.68 / 3.69 dB | 2.32 / 2.33 dB | 1.53 / 1.55 dB |
+| worst S11, 70 to 90 MHz, model against transistors | -13.76 / -13.44 dB | -9.70 / -9.66 dB | -9.45 / -9.47 dB | -10.05 / -9.90 dB | -9.75 / -9.71 dB |
+| low-range IIP3 | -24.4 dBm | -27.1 dBm | -23.9 dBm | -20.6 dBm | -24.8 dBm |
+| pulse-echo -6 dB bandwidth | 44.2% | 41.9% | 41.6% | 46.1% | 46.5% |
+
+Two-tone record: tones at 79 and 81 MHz in the low range, 4096 points on a 1 MHz grid, available power a
+tone from -72 to -48 dBm. The IM3 product is the stronger of 77 and 83 MHz, and the intercept comes from
+straight lines fitted to the fundamental and the IM3 product over those 24 dB (slopes 1.00 and 3.00 at
+tt). Pulse-echo record: a 1 ns pulse with 0.2 ns edges from a 50 ohm pulser drives the transducer, and the
+echo returns as an EMF in its motional arm, into the chain's own input impedance at the port, high range.
+The bandwidth is the -6 dB width of the echo's spectrum over its centre.
+
+## Characterisation
+
+CHARACTERISATION
+
+## Supply current by block
+
+| block | current at tt |
+|---|---|
+| M1 and M2, input stage | 3.97 mA |
+| M3, second stage | 0.86 mA |
+| filter follower | 0.63 mA |
+| buffer | 0.74 mA |
+| bias lines | 0.33 mA |
+| total | 6.55 mA (11.79 mW at 1.8 V) |
+
+The split comes from the op bench (margins.toml, tt, schematic). The total is the power bench's (tt,
+extracted core).
+
+## Layout
+
+okt_core is 50582 um2 (core.toml: DRC clean, LVS match). M1 is drawn around its vb1 reference with
+dummies, the beta multiplier's pair and pfet mirror are interdigitated with dummies, R2 and R_sh are one
+array of identical res_high_po units with dummies, and the MIM capacitors are unit arrays. A guard ring
+surrounds the input stage.
+
+![okt_core layout](okt_core_layout.png)
+
+## Plots
+
+`make plots` runs the model bench at the five corners through `signoff sim` and draws these from its run
+folders (tools/plots.py). Transistor curves are the extracted core with the filter, buffer and pads as
+schematic; model curves are marked.
+
+![gain at five corners](plots/gain_corners.png)
+![S11 at five corners](plots/s11_corners.png)
+![noise figure](plots/noise_figure.png)
+![model against transistors](plots/model_vs_transistors.png)
+![pulse-echo, model, tt](plots/pulse_echo.png)
+![two tones, model, tt](plots/two_tone.png)
