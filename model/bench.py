@@ -98,8 +98,10 @@ def evaluate(folder, temp_c, vdd):
     high = chain.Chain(board, loop, blocks.stages(folder / "stage_t1.raw", folder / "stage_t2_hi.raw"), temp_c)
     low = chain.Chain(board, loop, blocks.stages(folder / "stage_t1.raw", folder / "stage_t2_lo.raw"), temp_c)
 
-    s80 = 2j * np.pi * blocks.F_MODEL
-    tank1 = high.stages.g_t1 + s80 * high.stages.c_t1 + high.y_l1(s80)
+    def tank1(frequency):
+        s = 2j * np.pi * frequency
+        return high.stages.g_t1 + s * high.stages.c_t1 + high.y_l1(s)
+
     noise = blocks.noise(folder / "noise_stage1.raw", folder / "noise_later.raw", tank1)
 
     # transistors

@@ -164,18 +164,30 @@ def stages(t1_path, t2_path):
 
 @dataclass
 class Noise:
-    """Noise densities at 80 MHz: stage 1's own drain current at tank 1 (A^2/Hz), with the
+    """Noise densities over the band: stage 1's own drain current at tank 1 (A^2/Hz), with the
     source and the board silent, and the later stages' output noise with tank 1 held (V^2/Hz)."""
-    i_stage1: float
-    v_later_out: float
+    frequency: np.ndarray
+    i_stage1: np.ndarray
+    v_later_out: np.ndarray
+
+    def at(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        if frequency.min() < self.frequency[0] * (1 - 1e-9) or frequency.max() > self.frequency[-1] * (1 + 1e-9):
+            raise ValueError("noise asked for outside the band of the noise decks")
+        return (np.interp(frequency, self.frequency, self.i_stage1),
+                np.interp(frequency, self.frequency, self.v_later_out))
 
 
 def noise(stage1_path, later_path, tank1_admittance):
-    """tank1_admittance: chip and inductor L1 at tank 1, 80 MHz, which turns its voltage noise
-    back into the current that made it."""
-    stage1 = at(rawfile.read(stage1_path, ("onoise_spectrum",)))
-    later = at(rawfile.read(later_path, ("onoise_spectrum",)))
+    """tank1_admittance(frequency): chip and inductor L1 at tank 1, which turns tank 1's voltage
+    noise back into the current that made it."""
+    stage1 = rawfile.read(stage1_path, ("onoise_spectrum",))
+    later = rawfile.read(later_path, ("onoise_spectrum",))
+    frequency = np.real(stage1["frequency"])
+    if not np.array_equal(frequency, np.real(later["frequency"])):
+        raise ValueError("the noise decks were swept on different grids")
     return Noise(
-        i_stage1=float(np.real(stage1["onoise_spectrum"])) ** 2 * abs(tank1_admittance) ** 2,
-        v_later_out=float(np.real(later["onoise_spectrum"])) ** 2,
+        frequency=frequency,
+        i_stage1=np.real(stage1["onoise_spectrum"]) ** 2 * np.abs(tank1_admittance(frequency)) ** 2,
+        v_later_out=np.real(later["onoise_spectrum"]) ** 2,
     )

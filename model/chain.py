@@ -109,7 +109,7 @@ class Chain:
     def noise(self, frequency, noise):
         """Output noise densities (V^2/Hz) by source, and the noise figure in dB against 50 ohm at 290 K.
 
-        noise: the stage-1 and later-stage densities from the block decks, taken as white over the band.
+        noise: the stage-1 and later-stage densities from the block decks.
         """
         frequency = np.asarray(frequency, dtype=float)
         s = 2j * np.pi * frequency
@@ -121,20 +121,21 @@ class Chain:
         per_t1_current = np.abs(self.solve(frequency, emf=0.0, i_t1=1.0)["out"]) ** 2
         per_t2_current = np.abs(self.solve(frequency, emf=0.0, i_t2=1.0)["out"]) ** 2
 
-        # later stages' output noise, measured with tank 1 held, follows tank 2's own transfer
-        q = self.stages
-        held = np.abs(q.gm3 / (q.g_t2 + s * q.c_t2 + self.y_l2(s)) * self.after_tank2(s)) ** 2
-        held_80 = np.abs(q.gm3 / (q.g_t2 + 2j * np.pi * 80e6 * q.c_t2 + self.y_l2(2j * np.pi * 80e6))
-                         * self.after_tank2(2j * np.pi * 80e6)) ** 2
+        i_stage1, v_later = noise.at(frequency)
         parts = {
             "source": 4 * BOLTZMANN * T_SOURCE * R_SOURCE * per_emf,
             "gate_inductor": four_kt * b["r_lg"] * per_emf,
             # a series voltage in the source branch is a current e / Z_s into the source node
             "source_inductor": four_kt * b["r_ls"] * per_source_current / np.abs(self.z_source(s)) ** 2,
-            "stage1": noise.i_stage1 * per_t1_current,
+            # stage 1's own noise is M1's channel (with M2 and the gate resistor) and tank 1's resistors
+            "tank1_resistors": four_kt * self.stages.g_t1 * per_t1_current,
+            "m1_channel": (i_stage1 - four_kt * self.stages.g_t1) * per_t1_current,
             "tank1_inductor": four_kt * np.real(self.y_l1(s)) * per_t1_current,
-            "later": noise.v_later_out * held / held_80,
+            # measured at the output with tank 1 held, which the chain's own tank 1 barely changes
+            "later": v_later,
             "tank2_inductor": four_kt * np.real(self.y_l2(s)) * per_t2_current,
         }
+        if np.any(parts["m1_channel"] < 0):
+            raise ValueError("stage 1's noise is less than its tank resistors' alone")
         total = sum(parts.values())
         return parts, 10 * np.log10(total / parts["source"])

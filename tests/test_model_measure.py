@@ -46,13 +46,13 @@ def test_rlc_tank_from_ngspice(tmp_path):
         assert tank_db(edge) == pytest.approx(20 * math.log10(R_TANK) - 3.0103, abs=0.1)
 
 
-def bare_chain(temp_c=27.0, r_lg=0.0):
+def bare_chain(temp_c=27.0, r_lg=0.0, g_t1=1 / R_TANK):
     """A chain whose tank 1 is exactly the test tank, and whose other parts are plain."""
     board = {"lg": 100e-9, "ls": 10e-9, "l1": L_TANK, "l2": 500e-9, "cdc": 1e-9,
              "r_lg": r_lg, "r_ls": 0.0, "r_l1": 0.0, "r_l2": 0.0}
     loop = blocks.InputLoop(c_gs=10e-12, c_gate=0.5e-12, g_gate=0.0, gm1=0.04, c_sg=10e-12,
                             g_source=0.0, c_source=10e-12, gm1_drain=0.04, tau_drain=0.0, g_back=0.0)
-    stages = blocks.Stages(g_t1=1 / R_TANK, c_t1=C_TANK, gm3=0.01, c_fb=0.0, g_t2=2e-3, c_t2=8e-12,
+    stages = blocks.Stages(g_t1=g_t1, c_t1=C_TANK, gm3=0.01, c_fb=0.0, g_t2=2e-3, c_t2=8e-12,
                            h_cc=1.0, k_sk=0.95, f_sk=130e6, q_sk=0.71, f_zero=350e6, q_zero=2.0,
                            k_buf=0.95, f_buf=700e6)
     return chain.Chain(board, loop, stages, temp_c)
@@ -73,20 +73,30 @@ def test_model_tank_equation():
 
 @pytest.mark.parametrize("temp_c", [16.85, 105.0])
 def test_noise_figure_of_a_series_resistor(temp_c):
-    # 50 ohm source at 290 K and 50 ohm in series at the circuit's temperature
-    model = bare_chain(temp_c, r_lg=50.0)
-    silent = blocks.Noise(i_stage1=0.0, v_later_out=0.0)
-    _, nf = model.noise(np.array([70e6, 80e6, 90e6]), silent)
+    # 50 ohm source at 290 K and 50 ohm in series at the circuit's temperature, every other part silent
+    model = bare_chain(temp_c, r_lg=50.0, g_t1=0.0)
+    silent = blocks.Noise(frequency=np.array([60e6, 100e6]), i_stage1=np.zeros(2), v_later_out=np.zeros(2))
+    _, nf = model.noise(np.array([70e6, 90e6]), silent)
     expected = 10 * math.log10(1 + (temp_c + 273.15) / 290)
-    assert nf == pytest.approx(np.full(3, expected), abs=0.01)
+    assert nf == pytest.approx(np.full(2, expected), abs=0.01)
+
+
+def test_stage1_noise_below_its_resistors_fails():
+    model = bare_chain()
+    too_quiet = blocks.Noise(frequency=np.array([60e6, 100e6]), i_stage1=np.zeros(2), v_later_out=np.zeros(2))
+    with pytest.raises(ValueError, match="tank resistors"):
+        model.noise(np.array([80e6]), too_quiet)
 
 
 def test_noise_densities_from_ngspice(tmp_path):
     path = simulated("model_noise_divider", "divider.raw", tmp_path)
     # a node of two 1 kohm resistors: 4 k T 500 ohm of voltage, 4 k T 2 mS of current
-    densities = blocks.noise(path, path, 2e-3)
-    assert densities.v_later_out == pytest.approx(4 * BOLTZMANN * 290 * 500, rel=1e-3)
-    assert densities.i_stage1 == pytest.approx(4 * BOLTZMANN * 290 * 2e-3, rel=1e-3)
+    densities = blocks.noise(path, path, lambda frequency: np.full(len(frequency), 2e-3))
+    i_stage1, v_later = densities.at(np.array([60e6, 80e6, 100e6]))
+    assert v_later == pytest.approx(np.full(3, 4 * BOLTZMANN * 290 * 500), rel=1e-3)
+    assert i_stage1 == pytest.approx(np.full(3, 4 * BOLTZMANN * 290 * 2e-3), rel=1e-3)
+    with pytest.raises(ValueError, match="outside the band"):
+        densities.at(np.array([50e6]))
 
 
 def cubic(a1, a3):

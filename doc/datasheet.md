@@ -100,8 +100,11 @@ pins with Lg, Ls, the DC block and the 50 ohm source; tank 1 and tank 2 with the
 as a transconductance with its feedback capacitance; the Sallen-Key as a biquad with its feedthrough zeros;
 and the buffer as a single pole into 2 pF. Its parameters come from block decks (model/decks/) that the
 model bench runs through the corner's header and netlist, each written to its own raw file. The noise
-adds the 50 ohm source at 290 K, the inductors' loss, stage 1's own drain noise and the later stages'
-output noise, each taken from a .noise of its block. The distortion takes stage 1's drain current from a DC
+adds the 50 ohm source at 290 K, the inductors' loss, M1's channel noise and tank 1's resistors (stage 1's
+own noise at tank 1, from a .noise with the source and the board silent) and the later stages' output
+noise (a .noise with tank 1 held), each over 60 to 100 MHz. To measure a block's admittances and
+transconductance, the block decks hold or drive its pins from ideal sources; the chain deck, whose gain
+the model is judged against, has the board and the port as they are. The distortion takes stage 1's drain current from a DC
 sweep of its gate, stage 2's current from an 80 MHz swing of tank 1, and the followers' transfer and
 clipping from a DC sweep of the filter's input, and runs the chain through them in the time domain.
 
