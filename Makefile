@@ -5,7 +5,7 @@ BLOCKS := okt_lna okt_gain okt_bias okt_core
 B ?= ac
 C ?= tt
 
-.PHONY: test unit signoff layout crossings chain bench gmid clean
+.PHONY: test unit signoff layout crossings characterise plots chain bench gmid clean
 
 # the test command: bench proofs, the drawn core, then every sign-off configuration
 test: unit signoff
@@ -30,6 +30,23 @@ layout:
 crossings: layout
 	signoff run signoff/crossings.toml; signoff run signoff/margins.toml; signoff run signoff/crossings_margins.toml; \
 	  $(PYTHON) tools/crossings_table.py
+
+# compression, supply gain, overload recovery, noise across the band and mismatch, outside CI
+characterise: layout
+	$(PYTHON) tools/characterise.py
+
+# the datasheet's curves: the model bench at the five corners, each run folder kept, then the layout picture
+PLOT_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+plots: layout
+	rm -rf build/plots
+	mkdir -p build/plots
+	@for corner in $(PLOT_CORNERS); do \
+	  signoff sim signoff/okatank.toml model --corner $$corner || exit 1; \
+	  cp -r build/signoff/okatank.sim.model/spec/model/$$corner build/plots/$$corner; \
+	done
+	$(PYTHON) tools/plots.py
+	signoff extract signoff/core.toml okt_core
+	$(PYTHON) tools/layout_png.py okt_core
 
 # the main job: the whole chain's transient at the typical corner
 chain:

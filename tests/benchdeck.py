@@ -2,12 +2,12 @@
 
 import math
 import pathlib
-import re
 import subprocess
 import tempfile
 
+from tools.characterise import figures  # noqa: F401
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 BOLTZMANN = 1.380649e-23
 
 
@@ -48,29 +48,6 @@ def run(bench, case, temp_c=27.0, params=""):
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True,
                               text=True, timeout=300)
     return done.returncode, done.stdout + done.stderr
-
-
-def figures(output, names):
-    """The named figures printed as 'name = number'; a missing, repeated or garbled one raises."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {text!r}")
-        if name in found:
-            raise ValueError(f"{name} printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"figures missing: {', '.join(missing)}")
-    return found
 
 
 def tank_gain_db(freq, gm, resistance, f0, q):

@@ -127,7 +127,30 @@ The bandwidth is the -6 dB width of the echo's spectrum over its centre.
 
 ## Characterisation
 
-CHARACTERISATION
+These figures come from `make characterise` (tools/characterise.py, benches in characterise/), run once
+outside CI on the extracted core with the filter, buffer and pads schematic, at the five corners. The full
+table, with every bench's method, is doc/characterisation.md, which that command generates.
+
+| figure (bench) | tt | worst | worst at |
+|---|---|---|---|
+| input 1 dB compression, high range (compression) | -33.2 dBm | -35.3 dBm | ff_hot |
+| input 1 dB compression, low range (compression) | -19.2 dBm | -20.0 dBm | ss_cold |
+| supply-to-output gain at 80 MHz, high range (psrr) | +7.3 dB | +7.6 dB | ff_cold |
+| supply-to-output gain at 80 MHz, low range (psrr) | -12.6 dB | -12.1 dB | ss_cold |
+| gain change 0.5 us after a 0.5 V burst (overload) | +0.37 dB | -0.65 dB | ss_cold |
+| gain change 2 us after the burst (overload) | +0.39 dB | +0.43 dB | ff_cold |
+| gain change 10 us after the burst (overload) | +0.20 dB | +0.21 dB | ff_hot |
+| noise figure at 60, 70, 80, 90, 100 MHz (noise_band) | 2.59, 2.24, 2.37, 2.99, 3.99 dB | 3.58, 3.28, 3.69, 4.71, 6.10 dB | ss_hot |
+| high-range gain at 80 MHz, 30 mismatch samples (mismatch) | mean 37.26 dB, sigma 0.39 dB | 36.52 to 38.14 dB | tt |
+| high-range phase at 80 MHz, 30 mismatch samples (mismatch) | mean -109.9 deg, sigma 0.63 deg | -111.2 to -108.5 deg | tt |
+
+The input is the available power of the 50 ohm source. The high range is limited at its input by the
+output's swing, and the low range gains up to 2.8 dB with level before it compresses. Both tanks return to
+vdd, so 80 MHz ripple on the supply reaches the output 7.3 dB up in the high range: the supply must be
+decoupled on the board at the tank inductors. The noise figure is held by the specification only at
+80 MHz and rises to 6.1 dB at 100 MHz at ss_hot. In the compression and overload benches the pads' ESD
+diodes to vss carry no sidewall junction (3 fF of a pad's 215 fF), because ngspice stops a transient once
+the kit's sidewall model reaches 0.1 V of forward bias.
 
 ## Supply current by block
 

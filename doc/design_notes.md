@@ -213,3 +213,17 @@ step. It is not built in this release, and the row stays unmet in signoff/pendin
 gain from the available port voltage to tank 1 at 80 MHz (model, tt), so at the intercept each tone is
 0.50 V at tank 1, and tank 1 reaches M3's gate through Cc. Design review case 9 showed by hand that -5 dBm
 needs about 1.4 V peak there, against 0.2 V of linear swing. The row stays unmet in signoff/pending.
+
+## Characterisation
+
+**Transients stopped at the pads under overload (characterise/compression.spice and overload.spice).**
+With a sidewall potential of 0.2 V in the kit's pw2nd_05v5 model, ngspice 45 stops a transient with
+"timestep too small" as soon as a pad's ESD diode to vss reaches 0.1 V of forward bias: the 0.5 V burst
+and the low-range sweep at -12 dBm both reach it. A loose reltol of 1e-3 passed the burst but read the
+small-signal gain 0.5 to 1.8 dB low. These two benches drop the sidewall (3 fF of a pad's 215 fF) on the
+four signal pads by alter, and say so; the gains with and without it agree within 0.013 dB. The pad
+netlist is unchanged.
+
+**Supply ripple gains 7.3 dB to the output in the high range (psrr, tt).** The tank inductors return to
+vdd, so supply ripple at 80 MHz lands on both tanks, and stage 2 amplifies tank 1's. The specification
+sets no limit; the datasheet asks for board decoupling at the tank inductors.
