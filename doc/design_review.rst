@@ -192,3 +192,16 @@ okatank.toml use the core extracted from its layout, with the filter, buffer and
      - serious
      - Lg from 176 to 165 nH on the board recentres the loop: -9.10 dB worst (ss_hot).
      - okatank.toml rows s11_hi and s11_lo at every corner, extracted core
+   * - C1
+     - Supply ripple at 80 MHz reaches the output 7.3 dB up in the high range (7.6 dB at ff_cold), because
+       both tanks return to vdd and stage 2 amplifies tank 1's share.
+     - moderate (no limit in the specification)
+     - None in the chip in this release. The datasheet asks for board decoupling at the tank inductors.
+     - `make characterise`, psrr bench at five corners (doc/characterisation.md)
+   * - M1
+     - The model must track the transistors' peak gain within 1 dB at every corner; with the filter as a
+       pure biquad it was 0.64 dB low at tt.
+     - minor
+     - The filter is a biquad with the feedthrough zeros of its capacitors and the follower's gate.
+     - okatank.toml row model_agree (model bench, every corner, extracted core); the planted fault
+       buffer_sink_tenth, caught by flat_hi, moves the model's peak gain by 1.56 dB at tt
