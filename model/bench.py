@@ -23,7 +23,6 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 TWO_TONE_DBM = np.arange(-72.0, -47.0, 2.0)
 PULSE_WIDTH = 1e-9
 PULSE_EDGE = 0.2e-9
-NOISE_BAND = np.linspace(60e6, 100e6, 41)
 S11_BAND = (70e6, 90e6)
 
 
@@ -69,7 +68,6 @@ class Result:
     high: chain.Chain
     low: chain.Chain
     noise: blocks.Noise
-    cascade_low: distortion.Cascade
     frequency: np.ndarray
     transistor_high: np.ndarray
     transistor_low: np.ndarray
@@ -159,7 +157,7 @@ def evaluate(folder, temp_c, vdd):
         "pe_bw_pct": 100 * bandwidth,
         "pe_bw_50ohm_pct": 100 * bandwidth_50,
     }
-    return Result(high, low, noise, cascade_low, frequency, chain_high["v(out)"], chain_low["v(out)"],
+    return Result(high, low, noise, frequency, chain_high["v(out)"], chain_low["v(out)"],
                   chain_high["v(port)"], noise_frequency, transistor_nf, figures,
                   (TWO_TONE_DBM, fundamental, im3, tone_frequency, spectra), echo)
 

@@ -85,8 +85,7 @@ class Chain:
         v_t2 = (b11 * i_t2 - b21 * rhs1) / det
         v_out = v_t2 * self.after_tank2(s)
         v_port = emf - R_SOURCE * (emf - v_g) / self.z_gate(s)
-        return {"g": v_g, "s": v_s, "t1": v_t1, "t2": v_t2, "out": v_out, "port": v_port,
-                "i_d1": i_d1}
+        return {"g": v_g, "s": v_s, "t1": v_t1, "t2": v_t2, "out": v_out, "port": v_port}
 
     def gain(self, frequency):
         """Output against the available port voltage."""

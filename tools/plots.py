@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bench, rawfile, records  # noqa: E402
+from model import bench, records  # noqa: E402
 
 CORNERS = {"tt": (27, 1.8), "ss_cold": (-40, 1.62), "ss_hot": (105, 1.62),
            "ff_hot": (105, 1.98), "ff_cold": (-40, 1.98)}
@@ -37,13 +37,12 @@ def save(figure, name, out):
     plt.close(figure)
 
 
-def gain_corners(runs, out):
+def gain_corners(results, out):
     figure, axis = plt.subplots(**STYLE)
     for corner in CORNERS:
-        for name, style in (("chain_hi.raw", "-"), ("chain_lo.raw", "--")):
-            vectors = rawfile.read(runs / corner / name, ("v(out)",))
-            f = np.real(vectors["frequency"])
-            axis.semilogx(f / 1e6, db(vectors["v(out)"]), style, label=corner if style == "-" else None)
+        result = results[corner]
+        axis.semilogx(result.frequency / 1e6, db(result.transistor_high), "-", label=corner)
+        axis.semilogx(result.frequency / 1e6, db(result.transistor_low), "--")
     axis.set(xlim=(10, 1000), ylim=(-10, 45), xlabel="frequency (MHz)", ylabel="gain (dB)",
              title="gain, high (solid) and low (dashed) range, five corners")
     axis.axvspan(60, 100, color="0.9")
@@ -52,13 +51,13 @@ def gain_corners(runs, out):
     save(figure, "gain_corners.png", out)
 
 
-def s11_corners(runs, out):
+def s11_corners(results, out):
     figure, axis = plt.subplots(**STYLE)
     for corner in CORNERS:
-        vectors = rawfile.read(runs / corner / "chain_hi.raw", ("v(port)",))
-        f = np.real(vectors["frequency"])
+        result = results[corner]
+        f = result.frequency
         band = (f >= 40e6) & (f <= 130e6)
-        axis.plot(f[band] / 1e6, db(vectors["v(port)"][band] - 1), label=corner)
+        axis.plot(f[band] / 1e6, db(result.transistor_port[band] - 1), label=corner)
     axis.axhline(-8, color="k", lw=0.8)
     axis.axvspan(70, 90, color="0.9")
     axis.set(xlabel="frequency (MHz)", ylabel="S11 (dB)", title="S11, high range, five corners")
@@ -67,7 +66,7 @@ def s11_corners(runs, out):
     save(figure, "s11_corners.png", out)
 
 
-def noise_figure(runs, results, out):
+def noise_figure(results, out):
     figure, axis = plt.subplots(**STYLE)
     for corner in CORNERS:
         result = results[corner]
@@ -146,9 +145,9 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     results = {corner: bench.evaluate(runs / corner, temp, vdd) for corner, (temp, vdd) in CORNERS.items()}
-    gain_corners(runs, out)
-    s11_corners(runs, out)
-    noise_figure(runs, results, out)
+    gain_corners(results, out)
+    s11_corners(results, out)
+    noise_figure(results, out)
     model_against_transistors(results, out)
     pulse_echo(results, out)
     two_tone(results, out)
