@@ -125,11 +125,7 @@ def worst(values, sense):
     keys = {"min": lambda item: -item[1], "max": lambda item: item[1], "abs": lambda item: abs(item[1])}
     if sense not in keys:
         raise ValueError(f"unknown sense {sense!r}")
-    best = None
-    for item in values.items():
-        if best is None or keys[sense](item) > keys[sense](best):
-            best = item
-    return best
+    return max(values.items(), key=keys[sense])
 
 
 def spread(values):
