@@ -20,8 +20,8 @@ Receiver" (IEEE Transactions on Ultrasonics, Ferroelectrics and Frequency Contro
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME (exit 0 in 5 min
-14 s; make test: 101 proofs of the benches' and the model's measurements, `make layout`, then `signoff run`
+The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME (exit 0 in 4 min
+53 s; make test: 101 proofs of the benches' and the model's measurements, `make layout`, then `signoff run`
 on signoff/core.toml, signoff/okatank.toml and signoff/margins.toml, every bench at the five corners and 30 fixed-seed mismatch samples where a row asks
 for them). In okatank.toml the core okt_core is simulated from its layout, extracted with capacitance by
 `signoff`, while the filter, the buffer and the pads are schematic; `signoff` itself labels such a row "on
