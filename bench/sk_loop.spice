@@ -11,7 +11,7 @@ rport src port 50
 * device under test
 * the whole chain with its board, the filter's loop open at fb; out is the filter's output, bout the buffer's
 xboard port g s t1 t2 vdd 0 okt_board
-xdut g s t1 t2 skin out fb bout vdd vdd 0 okatank_open
+xdut g s t1 t2 vbs out fb bout vdd vdd 0 okatank_open
 cadc bout 0 2p
 
 * probe: voltage run first, then current run
@@ -77,10 +77,11 @@ if found > 0
 end
 
 * loop closed again (both probe sources at zero), driven from the port: the filter's own response
+* from its input pin at tank 2
 alter @iprobe[acmag]=0
 alter @vport[acmag]=1
 ac dec 200 1meg 1g
-let response = db(v(bout)/v(skin))
+let response = db(v(bout)/v(t2))
 meas ac passband find response at=10e6
 let edge = response - passband + 3
 meas ac corner when edge=0 fall=1

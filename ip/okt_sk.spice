@@ -1,7 +1,15 @@
-.subckt okt_sk in out fb vb vdd vss
+.subckt okt_sk in out fb vb vbs vdd vss
+
+* coupling, the filter's input held at vbs
+* cc2 is large against the filter's 0.55 pF input so that it does not divide the signal
+xcc2a skin in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2b skin in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2c skin in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2d skin in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrsk skin vbs vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 64k, far above the filter's input impedance
 
 * filter network
-xr1 in n1 vss sky130_fd_pr__res_high_po w=1.41 l=4.6 $ 1.33k, 130 MHz with c1, c2
+xr1 skin n1 vss sky130_fd_pr__res_high_po w=1.41 l=4.6 $ 1.33k, 130 MHz with c1, c2
 xr2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=4.6 $ 1.33k, equal arms
 xc1 n1 fb sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 $ 1.3p, q 0.71 at k 0.97
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4p, plus follower cgd
@@ -23,6 +31,7 @@ xcb vbf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8p, gate under 1/10 of out
 cj_nwell out vss 145f
 
 * wiring
+cw_skin skin vss 30f
 cw_n1 n1 vss 20f
 cw_n2 n2 vss 20f
 cw_out out vss 60f

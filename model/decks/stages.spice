@@ -40,9 +40,9 @@ write stage_t1.raw v(t1) i(vt1) i(vt2)
 alter vt1 ac = 0
 alter vt2 ac = 1
 ac lin 200 5e6 1e9
-write stage_t2_hi.raw v(t2) i(vt2) i(vt1) v(xdut.skin) v(xdut.skout) v(out)
+write stage_t2_hi.raw v(t2) i(vt2) i(vt1) v(xdut.xchain.xsk.skin) v(xdut.skout) v(out)
 alter vrange dc = 0
 ac lin 200 5e6 1e9
-write stage_t2_lo.raw v(t2) i(vt2) i(vt1) v(xdut.skin) v(xdut.skout) v(out)
+write stage_t2_lo.raw v(t2) i(vt2) i(vt1) v(xdut.xchain.xsk.skin) v(xdut.skout) v(out)
 .endc
 .end

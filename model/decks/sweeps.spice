@@ -20,10 +20,11 @@ vs s 0 dc 0
 vt1 t1 0 dc {vdd} sin({vdd} 0.25 80e6 0 0 0)
 vt2 t2 0 dc {vdd}
 
-* chain with the filter's input brought out, loop closed, 2 pF load; a dc current into the filter's input
-xdut g s t1 t2 skin skout skout out range vdd 0 okatank_open
+* chain with the filter's bias line brought out, loop closed, 2 pF load; a dc current into that line
+* moves the filter's input, which follows it through the coupling's bias resistor
+xdut g s t1 t2 vbs skout skout out range vdd 0 okatank_open
 cadc out 0 2p
-isk 0 skin dc 0
+isk 0 vbs dc 0
 
 .control
 set num_threads=1
@@ -40,9 +41,9 @@ end
 dc ig -30u 30u 0.5u
 write sweep_stage1.raw v(g) i(vt1)
 
-* followers: filter and buffer outputs against the filter's input, 64 kohm to vbs
-dc isk -15u 15u 0.25u
-write sweep_followers.raw v(skin) v(skout) v(out)
+* followers: filter and buffer outputs against the filter's input
+dc isk -200u 100u 1u
+write sweep_followers.raw v(xdut.xsk.skin) v(skout) v(out)
 
 * stage 2: tank 2 current against an 80 MHz swing of tank 1
 tran 0.05n 75n 50n 0.05n

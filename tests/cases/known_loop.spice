@@ -7,6 +7,6 @@ rground mid 0 1k
 rseries mid back 1k
 cback back 0 1p
 * filter stand-in: a 1 kohm, 1 pF low-pass, 159 MHz
-rskin port skin 1
-rfilter skin bout 1k
+rskin port t2 1
+rfilter t2 bout 1k
 cfilter bout 0 1p
