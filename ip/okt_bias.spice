@@ -52,7 +52,7 @@ xp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd
 xn4 vbp vbb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xn3, 35 uA
 
 * vbs replica follower
-xrx vdd rep vss sky130_fd_pr__res_high_po w=0.35 l=13.4 $ 14k, about 0.45 V at 32 uA
+xrx vdd rep vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21k: the filter output sits about 0.3 V under vdd at ss_cold, 40 mV more than 14k gave
 xpf vbs vbs rep rep sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ filter follower over 20, L 0.3 table
 xr5 vbs vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12k, about 35 uA; a resistor needs no headroom, where a sink ran out of it at ss, 1.62 V, low resistors
 xcbs vbs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF

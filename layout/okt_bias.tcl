@@ -25,7 +25,7 @@ set ra2_l 27.6
 set ra2_segments 5
 set rb_l 28.67
 set rb_segments 6
-set rx_l 13.4
+set rx_l 20
 set r5_l 11.5
 set me_w 8.0
 set timer_cap 30.0
@@ -393,7 +393,7 @@ set nh_y [expr {$yra2 + [res_ends $ra2_l]}]
 drop nh $ra2_right $nh_y
 
 # horizontal resistors
-set hx [expr {$ra2_right + 1.6 + [res_ends $ra1_l] + 1.1}]
+set hx [expr {$ra2_right + 4.1 + [res_ends $ra1_l] + 1.1}]
 place xra1 sky130_fd_pr__res_high_po_0p35 $hx $nh_y 90 l $ra1_l nx 1 guard 0
 rect m1 $ra2_right [expr {$nh_y - 0.3}] [expr {$hx - [res_ends $ra1_l]}] [expr {$nh_y + 0.3}]
 set vdd_x [expr {$hx + [res_ends $ra1_l]}]
