@@ -5,23 +5,31 @@ xcc t1 g sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, 1 kohm at 80 MHz against
 xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 37 kohm, corner near 2 MHz
 
 * common source
-xm3 t2 g vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29.73 as=29.73 pd=217.1 ps=217.1 $ 20x the vb2 diode, gm/id 15 at 0.8 mA, L 0.3 table: wide for gm at low current
+xm3 t2 g deg vss sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29.73 as=29.73 pd=217.1 ps=217.1 $ 20x the vb2 diode, gm/id 15 at 0.8 mA, L 0.3 table: wide for gm at low current
+
+* low-range degeneration
+* near weak inversion m3's cubic term expands the gain once the shunt has taken the followers' swing away;
+* in the low range its source carries three tank units in parallel, and the switch shorts them in the high range
+xrda deg vss vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit, three in parallel: 62 ohm, gm3 x rd near 0.7
+xrdb deg vss vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
+xrdc deg vss vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
+xmd deg rgate vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=100 ad=73.23 as=73.23 pd=534.8 ps=534.8 $ about 1 ohm on: 0.4 dB of high-range gain
 
 * tank 2
 xr2a t2 r2m vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit of 186 ohm, two in series
 xr2b r2m vdd vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
 xc2a t2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with pad and load, 80 MHz on 750 nH, q near 1
-xc2b t2 vdd sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ trim to 80 MHz
+xc2b t2 vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ trim to 80 MHz, larger since the shunt pfet shrank
 
 * low-range shunt
-xrsa t2 sh vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit, two in parallel: r2 over 4, 12 dB by simulation
-xrsb t2 sh vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
-xmp sh rgate vdd vdd sky130_fd_pr__pfet_01v8 w=1500 l=0.15 nf=300 ad=218.2 as=218.2 pd=1592 ps=1592 $ 2.2 ohm on at tt, 2.8 at ss, under 3% of r_sh
+xrsa t2 shm vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit, two in series: r_sh equal to r2, with the degeneration 12.7 dB by simulation
+xrsb shm sh vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
+xmp sh rgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=73.23 as=73.23 pd=534.8 ps=534.8 $ 6.6 ohm on at tt, under 3% of r_sh
 
 * range buffer
 xn1 rb range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 xp1 rb range vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ minimum inverter
-xn2 rgate rb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87 $ drives 2.5 pF of switch gate
-xp2 rgate rb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03 $ drives 2.5 pF of switch gate
+xn2 rgate rb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87 $ drives 1.5 pF of switch gates
+xp2 rgate rb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03 $ drives 1.5 pF of switch gates
 
 .ends okt_gain
