@@ -5,7 +5,7 @@ BLOCKS := okt_lna okt_gain okt_bias okt_core
 B ?= ac
 C ?= tt
 
-.PHONY: test unit signoff layout crossings characterise plots chain bench gmid clean
+.PHONY: test unit signoff layout true crossings characterise plots chain bench gmid clean
 
 # the test command: bench proofs, the drawn core, then every sign-off configuration
 test: unit signoff
@@ -24,6 +24,18 @@ layout:
 	@for block in $(BLOCKS); do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null >build/layout/$$block.log 2>&1; \
 	  test -f build/layout/$$block.mag || { echo "layout/$$block.tcl wrote no cell; see build/layout/$$block.log"; exit 1; }; \
+	done
+
+# netlists with the MIMs' metal4-to-metal3 overlap taken out, which Magic counts twice:
+# one word a drawn cell, CELL:its configuration
+TRUE_CELLS := okt_core:signoff/core.toml
+true: layout
+	rm -rf build/true
+	mkdir -p build/true
+	@for entry in $(TRUE_CELLS); do \
+	  cell=$${entry%%:*}; config=$${entry#*:}; \
+	  signoff extract $$config $$cell || exit 1; \
+	  $(PYTHON) tools/true_netlist.py build/extracted/$$cell.spice build/true/$$cell.spice || exit 1; \
 	done
 
 # the crossings of the specification's ranges, outside CI

@@ -84,7 +84,9 @@ chain's transient at the typical corner), `make bench B=ac C=ss_hot` (one bench 
 (the gm/ID, fT and ID/W tables that every device was sized from, written to build/gmid/).
 `make plots` runs the model bench at the five corners and draws the datasheet's curves into doc/plots/
 (tools/plots.py, which needs matplotlib), then doc/okt_core_layout.png from the GDS that `signoff extract` writes
-(tools/layout_png.py). `make characterise` runs the characterisation of the datasheet outside CI
+(tools/layout_png.py). `make true` extracts okt_core and writes build/true/okt_core.spice: Magic's netlist
+with the metal 4 to metal 3 overlap that it counts twice under each MIM taken out (tools/true_netlist.py;
+the design notes, "Layout and extraction"). `make characterise` runs the characterisation of the datasheet outside CI
 (tools/characterise.py, benches in characterise/) and writes doc/characterisation.md.
 
 ## Files
@@ -98,5 +100,5 @@ chain's transient at the typical corner), `make bench B=ac C=ss_hot` (one bench 
 | model/ | the chain's model in Python: the raw-file reader, block parameters, gain and noise equations, distortion, the two-tone and pulse-echo records, the model bench and its block decks (model/decks/) |
 | characterise/ | the characterisation benches and their configuration, outside CI |
 | tests/ | proofs of the benches' and the model's measurements on networks of known answer (tests/cases/), and the planted faults (tests/faults/) |
-| tools/ | the sizing tables (gmid.py), the layout picture (layout_png.py), the datasheet's curves (plots.py), the characterisation (characterise.py) and the crossings table (crossings_table.py) |
+| tools/ | the sizing tables (gmid.py), the layout picture (layout_png.py), the datasheet's curves (plots.py), the characterisation (characterise.py), the crossings table (crossings_table.py) and the extracted netlist without the MIMs' double-counted overlap (true_netlist.py) |
 | doc/ | the datasheet and its plots, the characterisation, the design review, the design notes, the crossings and the layout picture |

@@ -172,6 +172,17 @@ its own transistor (612 against about 60 in the schematic), and the chain ran at
 high-range gain within 0.01 dB of the fixed-step run (37.185 against 37.190 dB, chain bench, tt, extracted
 core). The low-range gain moved by 0.06 dB.
 
+**MIM capacitance counted twice (signoff extract, okt_core).** The kit's Magic tech file puts the MIM layer
+on a plane after metal 4, so a capm does not shield its top plate's metal 4 from its bottom plate's metal 3:
+Magic adds their overlap, 84.03 aF/um2, to the C line between the MIM's nets, while cap_mim_m3_1's model
+already holds that capacitance. A 30 x 30 um unit from the generator gets 79.0 fF in parallel: 73.7 fF of
+overlap on the 29.61 um square of top-plate metal 4 inside its capm, and 5.3 fF of fringe from that metal's
+edge (Magic gives the same 79.0 fF with the capm taken out, and 73.6 fF with the metal 3 cut back to the
+metal 4). In okt_core it is 0.875 pF from M1's gate to its source, 0.136 and 0.137 pF on tanks 1 and 2,
+0.221 pF on the timer, 74 fF across the coupling capacitor and 32 fF on vbs. `make true` writes
+build/true/CELL.spice with the overlap taken out under every MIM (tools/true_netlist.py); the fringe stays,
+and so does metal 4 that wiring adds over a capm's edge (1.3 fF in okt_core).
+
 ## Model
 
 **The block decks read 1.7 mA of core current and stopped (model/decks, tt).** The decks hold the tank
