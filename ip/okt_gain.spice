@@ -5,7 +5,9 @@ xcc t1 g sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, 1 kohm at 80 MHz against
 xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 37 kohm, corner near 2 MHz
 
 * common source
-xm3 t2 g deg vss sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29.73 as=29.73 pd=217.1 ps=217.1 $ 20x the vb2 diode, gm/id 15 at 0.8 mA, L 0.3 table: wide for gm at low current
+xm3 d3 g deg vss sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29.73 as=29.73 pd=217.1 ps=217.1 $ 20x the vb2 diode, gm/id 15 at 0.8 mA, L 0.3 table: wide for gm at low current
+
+xm4 t2 vdd d3 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.98 as=7.98 pd=58.3 ps=58.3 $ cascode, gate at vdd: tank 2 swings above vdd, which m3 alone would see across its drain
 
 * low-range degeneration
 * near weak inversion m3's cubic term expands the gain once the shunt has taken the followers' swing away;
@@ -19,7 +21,7 @@ xmd deg rgate vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=100 ad=73.23 as=73
 xr2a t2 r2m vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit of 186 ohm, two in series
 xr2b r2m vdd vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
 xc2a t2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with pad and load, 80 MHz on 750 nH, q near 1
-xc2b t2 vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ trim to 80 MHz, larger since the shunt pfet shrank
+xc2b t2 vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ trim to 80 MHz, larger since the shunt pfet shrank
 
 * low-range shunt
 xrsa t2 shm vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit, two in series: r_sh equal to r2, with the degeneration 12.7 dB by simulation
