@@ -93,8 +93,8 @@ def evaluate(folder, temp_c, vdd):
     folder = pathlib.Path(folder)
     board = parts.board()
     loop = blocks.input_loop(folder / "input_gate.raw", folder / "input_source.raw")
-    high = chain.Chain(board, loop, blocks.stages(folder / "stage_t1.raw", folder / "stage_t2_hi.raw"), temp_c)
-    low = chain.Chain(board, loop, blocks.stages(folder / "stage_t1.raw", folder / "stage_t2_lo.raw"), temp_c)
+    high = chain.Chain(board, loop, blocks.stages(folder / "stage_t1_hi.raw", folder / "stage_t2_hi.raw"), temp_c)
+    low = chain.Chain(board, loop, blocks.stages(folder / "stage_t1_lo.raw", folder / "stage_t2_lo.raw"), temp_c)
 
     def tank1(frequency):
         s = 2j * np.pi * frequency
@@ -113,9 +113,9 @@ def evaluate(folder, temp_c, vdd):
     transistor_nf = 10 * np.log10(np.real(chain_noise["inoise_spectrum"]) ** 2
                                   / (4 * blocks.BOLTZMANN * chain.T_SOURCE * chain.R_SOURCE))
 
-    # distortion
+    # distortion, low range
     curves = (distortion.stage1(folder / "sweep_stage1.raw"),
-              distortion.stage2(folder / "sweep_stage2.raw", vdd),
+              distortion.stage2(folder / "sweep_stage2_lo.raw", vdd),
               *distortion.followers(folder / "sweep_followers.raw"))
     cascade_low = distortion.Cascade(low, *curves)
     fundamental, im3, tone_frequency, spectra = records.two_tone(cascade_low.respond, TWO_TONE_DBM)

@@ -35,13 +35,13 @@ def substitute(deck_text, stand_in, temp_c, vdd=1.8):
     return "\n".join(out) + "\n"
 
 
-def run(bench, case, temp_c=27.0, params=""):
-    """Runs bench/<bench>.spice with tests/cases/<case>.spice; returns (exit code, output).
+def run(bench, case, temp_c=27.0, params="", folder="bench"):
+    """Runs <folder>/<bench>.spice with tests/cases/<case>.spice; returns (exit code, output).
 
     params holds .param lines that the stand-in reads, such as the time its settling starts.
     """
     stand_in = (ROOT / "tests" / "cases" / f"{case}.spice").read_text() + params
-    deck = substitute((ROOT / "bench" / f"{bench}.spice").read_text(), stand_in, temp_c)
+    deck = substitute((ROOT / folder / f"{bench}.spice").read_text(), stand_in, temp_c)
     with tempfile.TemporaryDirectory() as work:
         path = pathlib.Path(work) / "deck.spice"
         path.write_text(deck)

@@ -32,9 +32,9 @@ if i_core < 3.4
   quit 1
 end
 
-* tank 1 pin driven, tank 2 held
+* tank 1 pin driven, tank 2 held, high range
 ac lin 41 60e6 100e6
-write stage_t1.raw v(t1) i(vt1) i(vt2)
+write stage_t1_hi.raw v(t1) i(vt1) i(vt2)
 
 * tank 2 pin driven, high range, then low range
 alter vt1 ac = 0
@@ -44,5 +44,11 @@ write stage_t2_hi.raw v(t2) i(vt2) i(vt1) v(xdut.xchain.xsk.skin) v(xdut.skout) 
 alter vrange dc = 0
 ac lin 200 5e6 1e9
 write stage_t2_lo.raw v(t2) i(vt2) i(vt1) v(xdut.xchain.xsk.skin) v(xdut.skout) v(out)
+
+* tank 1 pin driven again in the low range, where stage 2 is degenerated
+alter vt2 ac = 0
+alter vt1 ac = 1
+ac lin 41 60e6 100e6
+write stage_t1_lo.raw v(t1) i(vt1) i(vt2)
 .endc
 .end

@@ -45,8 +45,9 @@ write sweep_stage1.raw v(g) i(vt1)
 dc isk -200u 100u 1u
 write sweep_followers.raw v(xdut.xsk.skin) v(skout) v(out)
 
-* stage 2: tank 2 current against an 80 MHz swing of tank 1
+* stage 2: tank 2 current against an 80 MHz swing of tank 1, in the low range of the two-tone record
+alter vrange dc = 0
 tran 0.05n 75n 50n 0.05n
-write sweep_stage2.raw v(t1) i(vt2)
+write sweep_stage2_lo.raw v(t1) i(vt2)
 .endc
 .end
