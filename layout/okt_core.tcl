@@ -17,7 +17,7 @@ set gain_x 184.31
 set lna_width 170.0
 set lna_height 109.0
 set gain_width 102.2
-set gain_height 41.0
+set gain_height 68.0
 set bias_width 243.4
 set rail 5.0
 set spine_left -6.0

@@ -8,7 +8,7 @@ snap internal
 # device sizes
 set coupling_side 30
 set tank_side 30
-set trim_side 27.8
+set trim_side 34
 set bias_length 10
 set bias_segments 4
 set input_finger 5
@@ -19,18 +19,16 @@ set switch_length 0.15
 set switch_fingers 50
 set unit_length 2
 set buffer_length 0.15
-set first_n_finger 2
-set first_p_finger 2
-set second_n_finger 6
-set second_p_finger 5
 
-# finger pitch of the generated devices at these lengths
+# finger pitch of the generated devices at these lengths, and the resistor unit pitch
 set input_pitch 0.59
 set switch_pitch 0.48
+set unit_pitch 6.21
 
-# outline and rails
+# outline and rails; the trim cap may grow to trim_room without moving anything else
 set width 102.2
-set height 41.0
+set trim_room 36
+set height 68.0
 set rail 5.0
 
 proc draw {layer left bottom right top} {
@@ -45,100 +43,227 @@ proc via {left bottom right top} {
     draw via1 $left $bottom $right $top
 }
 
+# via1 to via3 stacked on one area, metals 0.1 around the cuts
+proc stack {from to left bottom right top} {
+    set layers {metal1 metal2 metal3 metal4}
+    set cuts {via1 via2 via3}
+    for {set i $from} {$i <= $to} {incr i} {
+        draw [lindex $layers $i] [expr {$left - 0.1}] [expr {$bottom - 0.1}] [expr {$right + 0.1}] [expr {$top + 0.1}]
+    }
+    for {set i $from} {$i < $to} {incr i} {
+        draw [lindex $cuts $i] $left $bottom $right $top
+    }
+}
+
 proc place {name type x y args} {
     box $x $y $x $y
     magic::gencell sky130::$type $name {*}$args
 }
 
-# input device, gate resistor, coupling cap
-set input_left 3.0
-place xm3 sky130_fd_pr__nfet_01v8 $input_left 4.9 w $input_finger l $input_length nf $input_fingers topc 1 botc 0 viagb 100
-place xrg sky130_fd_pr__res_high_po_0p35 2.6 11.8 l $bias_length nx $bias_segments
-place xcc sky130_fd_pr__cap_mim_m3_1 2.55 10.3 w $coupling_side l $coupling_side
-
-# tank capacitors, bottom plates abutted
-place xc2a sky130_fd_pr__cap_mim_m3_1 35.6 9.3 w $tank_side l $tank_side
-place xc2b sky130_fd_pr__cap_mim_m3_1 67.46 10.4 w $trim_side l $trim_side
-
-# resistor array: dummy, r2a, rsa, rsb, r2b, dummy
-place xrs sky130_fd_pr__res_high_po_5p73 42.145 5.6 l $unit_length nx 6 viagl 100
-
-# switch: three rows of two, wells abutted
-set bank_left 35.96
-set bank_middle 61.1
-set bank_bottom 16.0
-set bank_row 6.66
-foreach row {0 1 2} {
-    set y [expr {$bank_bottom + $row * $bank_row}]
-    # ring contacts on the left device of the bottom and top rows only
-    set side [lindex {{viagl 100} {} {viagt 100}} $row]
-    place xmp${row}l sky130_fd_pr__pfet_01v8 $bank_left $y w $switch_finger l $switch_length nf $switch_fingers {*}$side
-    place xmp${row}r sky130_fd_pr__pfet_01v8 $bank_middle $y w $switch_finger l $switch_length nf $switch_fingers
+# source/drain strip k of a generated device whose ring starts at left
+proc strip {left pitch k} {
+    return [expr {$left + 0.57 + $pitch * $k}]
 }
 
-# range buffer, one finger a device
-place xn2a sky130_fd_pr__nfet_01v8 88.6 4.9 w $second_n_finger l $buffer_length nf 1 topc 1 botc 0 viagb 100
-place xn2b sky130_fd_pr__nfet_01v8 90.18 4.9 w $second_n_finger l $buffer_length nf 1 topc 1 botc 0
-place xn1 sky130_fd_pr__nfet_01v8 95.0 4.9 w $first_n_finger l $buffer_length nf 1 topc 1 botc 0 viagb 100
-# ring contacts on every other device, abutted rings share them
-foreach i {0 1 2 3 4 5} {
-    set tie [expr {$i % 2 == 0 ? 100 : 0}]
-    place xp2_$i sky130_fd_pr__pfet_01v8 [expr {88.6 + 1.58 * $i}] 29.79 w $second_p_finger l $buffer_length nf 1 topc 0 botc 1 viagt $tie
+# vias on every other strip, odd or even, over one band of the fingers
+proc strip_vias {left pitch count parity bottom top} {
+    for {set k $parity} {$k <= $count} {incr k 2} {
+        set x [strip $left $pitch $k]
+        via [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+    }
 }
-foreach i {0 1} {
-    set tie [expr {$i % 2 == 0 ? 100 : 0}]
-    place xp1_$i sky130_fd_pr__pfet_01v8 [expr {98.58 + 1.58 * $i}] 32.79 w $first_p_finger l $buffer_length nf 1 topc 0 botc 1 viagt $tie
+
+# floorplan: the switch pair on the vss rail and m3 over its middle, so deg runs straight up from the
+# switch drains to m3's sources; three caps side by side exceed the width, so tank 2's are stacked
+set switch_left 3.0
+set switch_bottom 4.9
+set switch_span [expr {$switch_fingers * $switch_pitch + 1.14}]
+set switch_right [expr {$switch_left + 2 * $switch_span}]
+set input_span [expr {$input_fingers * $input_pitch + 1.14}]
+set input_left [expr {$switch_left + $switch_span - $input_span / 2.0}]
+set input_right [expr {$input_left + $input_span}]
+set input_bottom [expr {$switch_bottom + 6.57}]
+set array_left 41.9
+set array_bottom 13.5
+set shunt_left 35.2
+set shunt_bottom 21.7
+set shunt_span [expr {$switch_fingers * $switch_pitch + 1.14}]
+set shunt_right [expr {$shunt_left + 2 * $shunt_span}]
+set coupling_x 2.55
+set coupling_y 17.7
+set bias_x 3.5
+set bias_y 18.6
+set tank_x [expr {$width - 0.1 - $tank_side - 1.86}]
+set tank_y 0.3
+set tank_top [expr {$tank_y + $tank_side + 0.4}]
+set trim_x [expr {$width - 0.1 - $trim_side - 1.86}]
+# mim layers of stacked caps keep 0.84 um apart
+set trim_y [expr {$tank_top + 0.44}]
+set trim_top [expr {$trim_y + $trim_side + 0.4}]
+
+# switch pair, m3, gate resistor, coupling cap
+foreach {name x} [list xmda $switch_left xmdb [expr {$switch_left + $switch_span}]] {
+    place $name sky130_fd_pr__nfet_01v8 $x $switch_bottom w $switch_finger l $switch_length nf $switch_fingers viagb 90
 }
+# no contacts on m3's lower ring, which it shares with the switch pair
+place xm3 sky130_fd_pr__nfet_01v8 $input_left $input_bottom w $input_finger l $input_length nf $input_fingers topc 1 botc 0 gbc 0
+place xrg sky130_fd_pr__res_high_po_0p35 $bias_x $bias_y l $bias_length nx $bias_segments
+place xcc sky130_fd_pr__cap_mim_m3_1 $coupling_x $coupling_y w $coupling_side l $coupling_side
+
+# tank capacitors stacked on the right
+place xc2a sky130_fd_pr__cap_mim_m3_1 $tank_x $tank_y w $tank_side l $tank_side
+# the generator stops at 30 um unless told otherwise; the kit's rules allow more
+place xc2b sky130_fd_pr__cap_mim_m3_1 $trim_x $trim_y w $trim_side l $trim_side wmax $trim_room lmax $trim_room
+
+# resistor row: dummy, r2a, rsa, three degeneration units, rsb, r2b, dummy; each resistor centred on the row
+place xrs sky130_fd_pr__res_high_po_5p73 $array_left $array_bottom l $unit_length nx 9
+
+# shunt pair, wells abutted, the well tied on the left ring
+place xmpa sky130_fd_pr__pfet_01v8 $shunt_left $shunt_bottom w $switch_finger l $switch_length nf $switch_fingers viagl 100
+place xmpb sky130_fd_pr__pfet_01v8 [expr {$shunt_left + $shunt_span}] $shunt_bottom w $switch_finger l $switch_length nf $switch_fingers
+
+# range buffer: nfets on the vss rail below the row, pfets beside the shunt pair in its well
+place xn2 sky130_fd_pr__nfet_01v8 92.4 5.0 w 6 l $buffer_length nf 2 viagb 100
+place xn1 sky130_fd_pr__nfet_01v8 95.3 5.0 w 2 l $buffer_length nf 1 topc 1 botc 0 viagb 100
+place xp2 sky130_fd_pr__pfet_01v8 86.6 $shunt_bottom w 5 l $buffer_length nf 6
+place xp1 sky130_fd_pr__pfet_01v8 91.5 23.2 w 2 l $buffer_length nf 2
 select clear
 
 # rails
 draw metal1 0 0 $width $rail
-draw metal1 88.6 $rail 96.6 [expr {$rail + 0.05}]
 draw metal1 0 [expr {$height - $rail}] $width $height
 
-# input device: sources to the vss rail, drains on a met2 bar, gates on a met1 bar
-set first [expr {$input_left + 0.57}]
-for {set k 0} {$k <= $input_fingers} {incr k} {
-    set x [expr {$first + $input_pitch * $k}]
-    if {$k % 2 == 0} {
-        draw metal1 [expr {$x - 0.115}] 4.9 [expr {$x + 0.115}] 5.45
-    } else {
-        via [expr {$x - 0.13}] 7.4 [expr {$x + 0.13}] 8.7
-    }
+# unit x of the resistor row
+set units {}
+for {set i 0} {$i < 9} {incr i} {
+    lappend units [expr {$array_left + 0.585 + $unit_pitch * $i}]
 }
-draw metal2 3.9 7.3 50.5 8.8
-draw metal1 [expr {$first + 0.15}] 10.535 [expr {$first + $input_fingers * $input_pitch - 0.15}] 11.6
+proc unit_left {i} { global units; return [lindex $units $i] }
+proc unit_right {i} { global units; return [expr {[lindex $units $i] + 5.69}] }
+set head_low [expr {$array_bottom + 0.625}]
+set head_low_top [expr {$array_bottom + 2.67}]
+set head_high [expr {$array_bottom + 4.62}]
+set head_high_top [expr {$array_bottom + 6.665}]
 
-# gate node: gate bar up to the coupling cap bottom plate
-draw via1 10.0 10.6 16.0 11.5
-draw metal2 9.9 9.65 24.0 11.6
-draw metal3 16.5 9.6 23.5 10.4
-draw via2 17.0 9.7 23.0 10.3
+# switch pair: sources to the rail below, drains to deg above
+set switch_centre [expr {$switch_bottom + 3.285}]
+foreach left [list $switch_left [expr {$switch_left + $switch_span}]] {
+    strip_vias $left $switch_pitch $switch_fingers 0 [expr {$switch_centre - 2.1}] [expr {$switch_centre - 0.4}]
+    strip_vias $left $switch_pitch $switch_fingers 1 [expr {$switch_centre + 0.4}] [expr {$switch_centre + 2.1}]
+}
+draw metal2 [expr {$switch_left + 0.3}] 0.5 [expr {$switch_right - 0.3}] [expr {$switch_centre - 0.3}]
+draw via1 [expr {$switch_left + 0.4}] 0.6 [expr {$switch_right - 0.4}] 4.6
+
+# m3: sources in the lower half to deg, drains in the upper half to t2
+set input_centre [expr {$input_bottom + 2.975}]
+strip_vias $input_left $input_pitch $input_fingers 0 [expr {$input_centre - 2.1}] [expr {$input_centre - 0.4}]
+strip_vias $input_left $input_pitch $input_fingers 1 [expr {$input_centre + 0.4}] [expr {$input_centre + 2.1}]
+
+# deg: one metal 2 sheet from the switch drains through the gap to m3's sources, then a bus
+# under the row to the degeneration units
+set deg_top [expr {$input_centre - 0.3}]
+draw metal2 [expr {$switch_left + 0.3}] [expr {$switch_centre + 0.3}] [expr {$switch_right - 0.3}] [expr {$switch_centre + 2.2}]
+draw metal2 [expr {$input_left + 0.3}] [expr {$switch_centre + 0.3}] [expr {$input_right - 0.3}] $deg_top
+draw metal2 [expr {$switch_right - 0.5}] [expr {$switch_centre + 0.3}] [unit_right 5] 11.3
+# lower ends of the degeneration units joined and dropped onto the bus
+draw metal1 [unit_left 3] 8.6 [unit_right 5] $head_low_top
+draw via1 [expr {[unit_left 3] + 0.2}] 8.7 [expr {[unit_right 5] - 0.2}] 11.15
+
+# vss: upper ends of the degeneration units joined, up to metal 3 and down to the rail
+draw metal1 [unit_left 3] $head_high [unit_right 5] $head_high_top
+set vss_left [expr {[unit_left 3] + 0.2}]
+set vss_right [expr {[unit_right 3] - 0.2}]
+draw via1 $vss_left [expr {$head_high + 0.15}] $vss_right [expr {$head_high_top - 0.15}]
+draw metal2 [expr {$vss_left - 0.1}] [expr {$head_high + 0.05}] [expr {$vss_right + 0.1}] [expr {$head_high_top - 0.05}]
+draw via2 $vss_left [expr {$head_high + 0.15}] $vss_right [expr {$head_high_top - 0.15}]
+draw metal3 [expr {$vss_left - 0.1}] 2.9 [expr {$vss_right + 0.1}] [expr {$head_high_top - 0.05}]
+draw via2 $vss_left 3.1 $vss_right 4.7
+draw metal2 [expr {$vss_left - 0.1}] 3.0 [expr {$vss_right + 0.1}] 4.8
+draw via1 $vss_left 3.1 $vss_right 4.7
+# the row's ring to the same metal above the joined ends
+set ring_high [expr {$array_bottom + 7.29}]
+draw metal1 [unit_left 3] $head_high_top [unit_right 3] [expr {$ring_high + 0.2}]
+draw mcon [expr {[unit_left 3] + 0.3}] [expr {$ring_high - 0.085}] [expr {[unit_right 3] - 0.3}] [expr {$ring_high + 0.085}]
+# dummies tied to the ring in li
+foreach {left right} [list [expr {$array_left}] [expr {$array_left + 0.9}] [expr {$array_left + 55.64}] [expr {$array_left + 56.54}]] {
+    draw locali $left [expr {$head_low + 0.3}] $right [expr {$head_low_top - 0.3}]
+    draw locali $left [expr {$head_high + 0.3}] $right [expr {$head_high_top - 0.3}]
+}
+
+# r2m under the row: lower ends of r2a and r2b, metal 2 with metal 1 beside the deg drop
+foreach i {1 7} {
+    draw metal1 [unit_left $i] 11.6 [unit_right $i] $head_low
+}
+draw metal2 [unit_left 1] 11.6 [unit_right 7] 13.2
+draw metal1 [unit_left 1] 11.6 [expr {[unit_left 3] - 0.3}] 13.2
+draw metal1 [expr {[unit_right 5] + 0.3}] 11.6 [unit_right 7] 13.2
+draw via1 [expr {[unit_left 1] + 0.2}] 11.7 [expr {[unit_left 3] - 0.5}] 13.1
+draw via1 [expr {[unit_right 5] + 0.5}] 11.7 [expr {[unit_right 7] - 0.2}] 13.1
+
+# shm over the lower ends of rsa and rsb
+draw metal2 [unit_left 2] [expr {$head_low + 0.05}] [unit_right 6] [expr {$head_low_top - 0.05}]
+foreach i {2 6} {
+    draw via1 [expr {[unit_left $i] + 0.2}] [expr {$head_low + 0.15}] [expr {[unit_right $i] - 0.2}] [expr {$head_low_top - 0.15}]
+}
+
+# t2: m3's drains up to a metal 4 strap under the coupling cap, across the row into tank 2's top plates
+set strap_bottom 14.5
+set strap_top 17.1
+set t2_low [expr {$input_centre + 0.3}]
+set t2_high [expr {$input_centre + 2.2}]
+draw metal2 [expr {$input_left + 0.3}] $t2_low [expr {$input_right - 0.3}] $t2_high
+# metal 3 kept 1.34 um from the coupling cap's mim layer
+draw via2 [expr {$input_left + 0.5}] [expr {$t2_low + 0.1}] [expr {$input_right - 0.5}] 16.44
+draw metal3 [expr {$input_left + 0.4}] $t2_low [expr {$input_right - 0.4}] 16.55
+draw via3 [expr {$input_left + 0.5}] [expr {$t2_low + 0.1}] [expr {$input_right - 0.5}] 16.44
+draw metal4 [expr {$input_left + 0.3}] $strap_bottom [expr {$tank_x + 1.8}] $strap_top
+# r2a and rsa: upper ends bridged, r2a's end stacked up to the strap
+draw metal1 [unit_right 1] [expr {$head_high + 0.1}] [unit_left 2] [expr {$head_high_top - 0.1}]
+stack 0 3 [expr {[unit_left 1] + 0.2}] [expr {$head_high + 0.15}] [expr {[unit_right 1] - 0.2}] [expr {$head_high_top - 0.15}]
+draw metal4 [expr {[unit_left 1] + 0.1}] $strap_bottom [expr {[unit_right 1] - 0.1}] [expr {$head_high_top - 0.05}]
+# down to a metal 2 line over the rail and out at the right edge
+draw metal4 54.2 1.0 57.0 $strap_bottom
+stack 1 3 54.3 1.1 56.9 2.4
+draw metal2 54.2 1.0 $width 2.5
+draw metal2 [expr {$width - 1.4}] 1.0 $width 9.0
+# tank caps' top plates joined across the boundary
+draw metal4 76.0 [expr {$tank_top - 0.9}] 96.0 [expr {$trim_y + 0.8}]
+# their bottom plates joined in one metal 3 region, and their contact columns
+draw metal3 $trim_x [expr {$tank_top - 0.1}] [expr {$width - 0.1}] [expr {$trim_y + 0.1}]
+draw metal4 [expr {$width - 0.58}] [expr {$tank_top - 0.1}] [expr {$width - 0.12}] [expr {$trim_y + 0.1}]
+
+# g: m3's gate bar up to the coupling cap's bottom plate, and left to the gate resistor
+set gate_bottom [expr {$input_bottom + 5.635}]
+set gate_top [expr {$input_bottom + 6.48}]
+draw metal1 6.55 $gate_bottom [expr {$input_right - 0.72}] $gate_top
+set g_right [expr {$input_left + $input_span / 2.0}]
+draw via1 [expr {$input_left + 1.0}] [expr {$gate_bottom + 0.1}] $g_right [expr {$gate_top - 0.1}]
+draw metal2 [expr {$input_left + 0.9}] [expr {$gate_bottom + 0.05}] [expr {$g_right + 0.1}] [expr {$gate_top - 0.05}]
+draw via2 [expr {$input_left + 1.2}] [expr {$gate_bottom + 0.15}] [expr {$g_right - 0.2}] [expr {$coupling_y - 0.15}]
+draw metal3 [expr {$input_left + 1.1}] [expr {$gate_bottom + 0.05}] [expr {$g_right - 0.1}] [expr {$coupling_y + 0.1}]
 
 # gate resistor: segments in series, vb at the first, g at the last
-set bias_x 4.585
-set bias_y [expr {11.8 + $bias_length / 2.0 + 2.645}]
-set outer [expr {$bias_length / 2.0 + 2.05}]
+set bias_low [expr {$bias_y + 0.595}]
+set bias_high [expr {$bias_y + $bias_length + 4.695}]
 set segments {}
 for {set i 0} {$i < $bias_segments} {incr i} {
-    lappend segments [expr {$bias_x + (2 * $i + 1 - $bias_segments) * 0.415}]
+    lappend segments [expr {$bias_x + 0.74 + 0.83 * $i}]
 }
-set low [expr {$bias_y - $outer}]
-set high [expr {$bias_y + $outer}]
 for {set i 0} {$i < $bias_segments - 1} {incr i} {
     set left [expr {[lindex $segments $i] - 0.125}]
     set right [expr {[lindex $segments [expr {$i + 1}]] + 0.125}]
     if {$i % 2 == 0} {
-        draw metal1 $left [expr {$high - 0.495}] $right $high
+        draw metal1 $left [expr {$bias_high - 0.495}] $right $bias_high
     } else {
-        draw metal1 $left $low $right [expr {$low + 0.505}]
+        draw metal1 $left $bias_low $right [expr {$bias_low + 0.505}]
     }
 }
 set last [lindex $segments end]
-draw metal1 [expr {$last - 0.125}] 11.0 [expr {$last + 0.125}] [expr {$low + 0.1}]
-draw metal1 0.3 $low [expr {[lindex $segments 0] + 0.125}] [expr {$low + 0.805}]
-draw via1 0.4 [expr {$low + 0.055}] 2.2 [expr {$low + 0.755}]
-draw metal2 0.3 0 2.3 [expr {$low + 0.805}]
+draw metal1 [expr {$last - 0.125}] [expr {$gate_top - 0.1}] [expr {$last + 0.125}] [expr {$bias_low + 0.1}]
+draw metal1 0.3 $bias_low [expr {[lindex $segments 0] + 0.125}] [expr {$bias_low + 0.805}]
+draw via1 0.4 [expr {$bias_low + 0.055}] 1.7 [expr {$bias_low + 0.755}]
+draw metal2 0.3 0 1.8 [expr {$bias_low + 0.805}]
+draw metal2 0.3 0 2.3 2.0
 
 # t1: left edge pin up to the coupling cap top plate
 draw metal2 0 24.0 1.4 26.0
@@ -147,143 +272,129 @@ draw via2 0.2 24.1 1.3 24.9
 draw via3 0.2 25.9 1.3 26.9
 draw metal4 0.1 25.8 3.5 27.0
 
-# resistor array
-set array_x 61.1
-set units {}
-foreach i {0 1 2 3 4 5} {
-    lappend units [expr {$array_x - 15.525 + 6.21 * $i}]
-}
-# ring to the vss rail
-draw metal1 41.9 4.0 42.4 7.0
-# dummies tied to the ring in li
-foreach {left right} {42.1 42.8 79.4 80.1} {
-    draw locali $left 6.5 $right 8.0
-    draw locali $left 10.5 $right 12.0
-}
-# r2m under the bottom ends
-draw metal1 [expr {[lindex $units 1] - 2.845}] 5.45 [expr {[lindex $units 4] + 2.845}] 5.95
-draw metal1 [expr {[lindex $units 1] - 2.3}] 5.45 [expr {[lindex $units 1] + 2.2}] 6.4
-draw metal1 [expr {[lindex $units 4] - 2.4}] 5.45 [expr {[lindex $units 4] + 2.1}] 6.4
-# sh at the bottom ends of the shunt units
-draw metal1 [expr {$array_x - 0.6}] 6.5 [expr {$array_x + 0.6}] 8.0
-draw via1 [expr {$array_x - 1.3}] 6.5 [expr {$array_x + 1.3}] 8.0
-draw metal2 [expr {$array_x - 1.5}] 6.3 [expr {$array_x + 1.5}] 15.7
-# t2 at the top ends of r2a and the shunt units
-foreach i {1 2} {
-    set x [expr {([lindex $units $i] + [lindex $units [expr {$i + 1}]]) / 2.0}]
-    draw metal1 [expr {$x - 0.5}] 10.5 [expr {$x + 0.5}] 12.0
-}
-set x [lindex $units 1]
-draw via1 [expr {$x - 2.585}] 10.5 [expr {$x - 1.385}] 12.0
-draw metal2 [expr {$x - 2.785}] 7.3 [expr {$x - 1.285}] 12.1
-# vdd at the top end of r2b, over to the right trunk
-set x [lindex $units 4]
-draw via1 [expr {$x - 2.415}] 10.5 [expr {$x + 2.385}] 12.0
-draw metal2 [expr {$x - 2.415}] 10.4 87.17 12.1
+# rgate: the switch pair's gate bars, tied at the right and run along the rail to the buffer
+draw metal1 [expr {$switch_left + 0.6}] [expr {$switch_bottom + 0.395}] [expr {$switch_right - 0.1}] [expr {$switch_bottom + 0.625}]
+draw metal1 [expr {$switch_left + 1.1}] [expr {$switch_bottom + 5.945}] [expr {$switch_right + 0.6}] [expr {$switch_bottom + 6.4}]
+draw metal1 [expr {$switch_right + 0.2}] [expr {$switch_bottom + 0.395}] [expr {$switch_right + 0.6}] [expr {$switch_bottom + 6.4}]
+draw metal1 [expr {$switch_right - 0.1}] [expr {$switch_bottom + 0.395}] 91.6 6.0
+draw metal1 90.8 5.3 91.6 8.0
+# up through the row to the shunt pair's lower gate bar
+set riser_left 56.0
+set riser_right 59.4
+draw metal1 [expr {$riser_left + 0.1}] 5.3 $riser_right 8.2
+draw via1 [expr {$riser_left + 0.2}] 5.45 [expr {$riser_right - 0.1}] 8.05
+draw metal2 [expr {$riser_left + 0.1}] 5.35 $riser_right 8.15
+draw via2 [expr {$riser_left + 0.2}] 5.45 [expr {$riser_right - 0.1}] 8.05
+set landing [expr {$shunt_bottom - 1.35}]
+draw metal3 $riser_left 5.3 $riser_right [expr {$landing + 1.1}]
+draw via2 [expr {$riser_left + 0.2}] [expr {$landing + 0.1}] [expr {$riser_right - 0.1}] [expr {$landing + 1.0}]
+draw metal2 [expr {$riser_left + 0.1}] $landing $riser_right [expr {$landing + 1.1}]
+draw via1 [expr {$riser_left + 0.2}] [expr {$landing + 0.1}] [expr {$riser_right - 0.1}] [expr {$landing + 1.0}]
+draw metal1 [expr {$riser_left + 0.1}] $landing $riser_right [expr {$shunt_bottom + 0.625}]
 
-# switch: sources up, drains down, one via a strip
-set half [expr {$switch_fingers / 2.0 * $switch_pitch}]
-set left_centre [expr {$bank_left + $half + 0.57}]
-set right_centre [expr {$bank_middle + $half + 0.57}]
-foreach row {0 1 2} {
-    set y [expr {$bank_bottom + 3.33 + $row * $bank_row}]
-    foreach centre [list $left_centre $right_centre] {
-        for {set k 0} {$k <= $switch_fingers} {incr k} {
-            set x [expr {$centre - $half + $switch_pitch * $k}]
-            if {$k % 2 == 1} {
-                via [expr {$x - 0.13}] [expr {$y + 0.4}] [expr {$x + 0.13}] [expr {$y + 2.1}]
-            } else {
-                via [expr {$x - 0.13}] [expr {$y - 2.1}] [expr {$x + 0.13}] [expr {$y - 0.4}]
-            }
-        }
-    }
-    # vdd bars out to the side trunks, sh bars into the middle trunk
-    draw metal2 34.8 [expr {$y + 0.3}] [expr {$bank_middle - 0.85}] [expr {$y + 2.2}]
-    draw metal2 [expr {$bank_middle + 0.85}] [expr {$y + 0.3}] 87.17 [expr {$y + 2.2}]
-    draw metal2 [expr {$left_centre - $half - 0.2}] [expr {$y - 2.2}] [expr {$right_centre + $half + 0.2}] [expr {$y - 0.3}]
-    # well ring to the left trunk
-    if {$row == 0} {
-        via 35.83 [expr {$y - 2.4}] 36.09 [expr {$y + 2.4}]
-    }
+# shunt pair: drains in the lower half to sh, sources in the upper half to vdd
+set shunt_centre [expr {$shunt_bottom + 3.33}]
+foreach left [list $shunt_left [expr {$shunt_left + $shunt_span}]] {
+    strip_vias $left $switch_pitch $switch_fingers 1 [expr {$shunt_centre - 2.1}] [expr {$shunt_centre - 0.4}]
+    strip_vias $left $switch_pitch $switch_fingers 0 [expr {$shunt_centre + 0.4}] [expr {$shunt_centre + 2.1}]
 }
-# gate bars at the row edges, tied at the right
-set gate_start [expr {$left_centre - $half + 0.05}]
-draw metal1 $gate_start [expr {$bank_bottom + 0.2}] 88.1 [expr {$bank_bottom + 0.625}]
-foreach row {0 1} {
-    set y [expr {$bank_bottom + 3.33 + $row * $bank_row}]
-    draw metal1 $gate_start [expr {$y + 2.705}] 88.1 [expr {$y + 3.955}]
-}
-set y [expr {$bank_bottom + 3.33 + 2 * $bank_row}]
-draw metal1 $gate_start [expr {$y + 2.705}] 88.1 [expr {$y + 2.935}]
-draw metal1 87.4 8.0 88.1 [expr {$y + 2.935}]
-# trunks
-draw metal2 [expr {$bank_middle - 0.65}] 15.0 [expr {$bank_middle + 0.65}] [expr {$y - 0.3}]
-draw metal2 34.8 16.5 36.13 $height
-draw metal2 86.07 10.4 87.17 $height
-foreach x {34.9 86.17} {
-    draw via1 $x 36.3 [expr {$x + 0.9}] 40.7
-}
-# tank cap bottom plates to the left trunk; via2 may not touch the mim layer
-draw metal3 34.85 18.0 35.65 35.0
-draw via2 34.95 18.2 35.45 34.8
+draw metal2 [expr {$shunt_left + 0.3}] [expr {$shunt_centre - 2.2}] [expr {$shunt_right - 0.3}] [expr {$shunt_centre - 0.3}]
+draw metal2 [expr {$shunt_left - 0.2}] [expr {$shunt_centre + 0.3}] 93.3 [expr {$shunt_centre + 2.2}]
+# well ring to the vdd bar
+via [expr {$shunt_left - 0.13}] [expr {$shunt_centre + 0.4}] [expr {$shunt_left + 0.13}] [expr {$shunt_centre + 2.1}]
+# gate bars at both edges, tied at the right
+draw metal1 [expr {$shunt_left + 0.4}] [expr {$shunt_bottom + 0.195}] [expr {$shunt_right + 0.7}] [expr {$shunt_bottom + 0.625}]
+draw metal1 [expr {$shunt_left + 0.9}] [expr {$shunt_bottom + 6.035}] [expr {$shunt_right + 0.7}] [expr {$shunt_bottom + 6.465}]
+draw metal1 [expr {$shunt_right + 0.3}] [expr {$shunt_bottom + 0.195}] [expr {$shunt_right + 0.7}] [expr {$shunt_bottom + 6.465}]
+# sh: rsb's upper end up to the drains
+draw via1 [expr {[unit_left 6] + 0.2}] [expr {$head_high + 0.15}] [expr {[unit_right 6] - 0.2}] [expr {$head_high_top - 0.15}]
+draw metal2 [expr {[unit_left 6] + 0.1}] [expr {$head_high + 0.05}] [expr {[unit_right 6] - 0.1}] [expr {$shunt_centre - 2.1}]
 
-# t2: drain bar to a met4 strap under the tank caps, out at the right edge
-draw metal3 28.4 7.3 31.6 8.8
-draw via2 28.5 7.4 29.7 8.7
-draw via3 30.3 7.4 31.5 8.7
-draw metal4 28.4 7.3 99.3 8.8
-draw metal4 40.0 8.5 62.0 10.2
-draw metal4 72.0 8.5 92.0 11.2
-draw metal3 97.3 7.0 99.3 9.0
-draw via2 97.4 7.1 98.1 8.9
-draw via3 98.5 7.4 99.2 8.7
-draw metal2 97.3 7.0 $width 9.0
+# vdd: a metal 3 strap down the gap between the coupling cap and tank 2, on the shunt pair's
+# vdd bar below and the rail above, joined to the trim cap's bottom plate
+set strap_left 35.75
+set channel_right 62.9
+draw metal3 $strap_left [expr {$shunt_centre + 0.2}] $channel_right $height
+draw metal3 $channel_right [expr {$trim_y + 0.3}] [expr {$trim_x + 0.6}] [expr {$trim_top - 0.3}]
+draw via2 [expr {$strap_left + 0.3}] [expr {$shunt_centre + 0.45}] 54.0 [expr {$shunt_centre + 2.05}]
+draw metal2 [expr {$strap_left + 0.2}] [expr {$height - 4.9}] [expr {$channel_right - 0.2}] [expr {$height - 0.1}]
+draw via2 [expr {$strap_left + 0.3}] [expr {$height - 4.8}] [expr {$channel_right - 0.3}] [expr {$height - 0.2}]
+draw via1 [expr {$strap_left + 0.3}] [expr {$height - 4.8}] [expr {$channel_right - 0.3}] [expr {$height - 0.2}]
+# r2b's upper end down over itself and right to tank 2's bottom plate margin
+set r2b_left [expr {[unit_left 7] + 0.1}]
+draw via1 [expr {$r2b_left + 0.1}] [expr {$head_high + 0.15}] [expr {[unit_right 7] - 0.2}] [expr {$head_high_top - 0.15}]
+draw metal2 $r2b_left 13.8 [expr {[unit_right 7] - 0.1}] [expr {$head_high_top - 0.05}]
+draw metal2 $r2b_left 13.8 [expr {$width - 0.25}] 18.6
+draw via2 [expr {$width - 1.5}] 13.9 [expr {$width - 0.35}] 18.5
 
-# range buffer sources
-foreach x {89.39 90.97 95.79} {
-    draw metal1 [expr {$x - 0.335}] 4.9 [expr {$x - 0.105}] 5.45
+# range buffer
+# xn2: sources to the rail, drains to rgate, gates to rb
+set n2 92.4
+draw metal2 [expr {$n2 + 0.35}] 3.0 [expr {$n2 + 1.75}] 6.95
+draw via1 [expr {$n2 + 0.45}] 3.1 [expr {$n2 + 1.65}] 4.7
+foreach k {0 2} {
+    set x [strip $n2 $switch_pitch $k]
+    via [expr {$x - 0.13}] 5.9 [expr {$x + 0.13}] 6.85
 }
-foreach x {89.39 90.97 92.55 94.13 95.71 97.29 99.37 100.95} {
-    draw metal1 [expr {$x - 0.335}] 35.55 [expr {$x - 0.105}] 36.1
+draw metal2 90.8 7.1 [expr {[strip $n2 $switch_pitch 1] + 0.13}] 8.0
+draw via1 90.95 7.2 91.45 7.9
+set x [strip $n2 $switch_pitch 1]
+via [expr {$x - 0.13}] 7.2 [expr {$x + 0.13}] 7.9
+draw metal1 [expr {$n2 - 0.45}] 5.395 [expr {$n2 + 0.955}] 5.625
+draw metal1 [expr {$n2 - 0.45}] 5.395 [expr {$n2 - 0.15}] 12.3
+draw metal1 [expr {$n2 - 0.45}] 11.945 98.7 12.3
+# xn1: source to the rail, drain to rb, gate to range
+set n1 95.3
+draw metal1 [expr {$n1 + 0.455}] 4.9 [expr {$n1 + 0.685}] 5.6
+via [expr {$n1 + 0.88}] 6.4 [expr {$n1 + 1.14}] 7.3
+draw metal2 [expr {$n1 + 0.88}] 6.35 99.2 7.35
+draw metal1 [expr {$n1 + 0.645}] 7.635 [expr {$n1 + 0.935}] 9.55
+draw via1 [expr {$n1 + 0.645}] 8.95 [expr {$n1 + 0.935}] 9.5
+draw metal2 [expr {$n1 + 0.6}] 8.9 100.1 9.55
+# xp2: sources to vdd, drains to rgate at the shunt gate tie, gates to rb
+set p2 86.6
+strip_vias $p2 $switch_pitch 6 1 [expr {$shunt_centre - 2.1}] [expr {$shunt_centre - 0.4}]
+strip_vias $p2 $switch_pitch 6 0 [expr {$shunt_centre + 0.4}] [expr {$shunt_centre + 2.1}]
+draw metal2 [expr {$shunt_right + 0.3}] [expr {$shunt_centre - 2.2}] [expr {$p2 + 3.6}] [expr {$shunt_centre - 0.3}]
+draw via1 [expr {$shunt_right + 0.37}] [expr {$shunt_centre - 2.0}] [expr {$shunt_right + 0.63}] [expr {$shunt_centre - 0.5}]
+draw metal1 [expr {$p2 + 0.6}] [expr {$shunt_bottom + 0.195}] 91.1 [expr {$shunt_bottom + 0.625}]
+draw metal1 [expr {$p2 + 1.1}] [expr {$shunt_bottom + 6.035}] 91.1 [expr {$shunt_bottom + 6.465}]
+draw metal1 90.8 [expr {$shunt_bottom - 0.7}] 91.1 [expr {$shunt_bottom + 6.465}]
+draw metal1 90.8 [expr {$shunt_bottom - 0.7}] 98.7 [expr {$shunt_bottom - 0.3}]
+# xp1: sources to vdd, drain to rb, gates to range
+set p1 91.5
+foreach k {0 2} {
+    set x [strip $p1 $switch_pitch $k]
+    via [expr {$x - 0.13}] [expr {$shunt_centre + 0.45}] [expr {$x + 0.13}] [expr {$shunt_centre + 0.9}]
 }
-draw metal1 88.6 35.95 101.75 $height
-# rgate: second inverter drains to the switch gate trunk
-foreach x {89.39 90.97} {
-    via [expr {$x + 0.09}] 8.1 [expr {$x + 0.35}] 9.4
+set x [strip $p1 $switch_pitch 1]
+via [expr {$x - 0.13}] 24.13 [expr {$x + 0.13}] 24.73
+draw metal2 [expr {$x - 0.13}] 24.08 99.2 24.78
+draw metal1 [expr {$p1 + 0.665}] 23.595 94.1 23.825
+draw metal1 [expr {$p1 + 1.145}] 26.235 94.1 26.465
+draw metal1 93.8 23.595 94.1 26.465
+draw via1 93.82 25.0 94.08 25.5
+draw metal2 93.77 24.95 100.1 25.55
+# rb and range up the right column, range in from its pin
+draw metal1 98.7 6.3 99.2 24.85
+foreach y {6.4 24.13} {
+    draw via1 98.8 $y 99.1 [expr {$y + 0.6}]
 }
-draw metal2 87.4 8.0 91.4 9.5
-draw via1 87.5 8.1 88.0 9.4
-foreach x {89.39 90.97 92.55 94.13 95.71 97.29} {
-    via [expr {$x + 0.09}] 31.1 [expr {$x + 0.35}] 32.9
+draw metal1 99.6 8.85 100.1 25.6
+foreach y {8.95 25.0} {
+    draw via1 99.7 $y 100.0 [expr {$y + 0.5}]
 }
-draw metal2 87.4 31.0 97.64 33.0
-draw via1 87.5 31.1 88.0 32.9
-# rb: first inverter drains to the second inverter gates
-draw metal1 89.245 11.535 94.3 11.9
-draw metal1 89.245 30.19 97.435 30.42
-draw metal1 93.9 5.6 94.3 30.42
-via 95.88 5.6 96.14 7.2
-draw metal2 93.9 5.6 96.14 7.2
-via 93.97 5.7 94.23 7.1
-foreach x {99.37 100.95} {
-    via [expr {$x + 0.09}] 33.9 [expr {$x + 0.35}] 35.3
-}
-draw metal2 99.46 33.85 101.3 35.35
-draw metal2 99.5 28.5 100.0 35.3
-draw metal2 93.9 28.5 100.0 29.2
-via 93.97 28.55 94.23 29.15
-# range: pin to the first inverter gates
-draw metal1 95.645 7.535 101.1 7.9
-draw metal1 99.225 33.19 101.1 33.42
-draw metal1 100.7 7.535 101.1 33.42
-draw metal2 100.7 19.0 $width 21.0
-via 100.77 19.1 101.03 20.9
+draw metal1 99.6 19.2 101.9 20.8
+draw metal2 [expr {$width - 1.4}] 19.0 $width 21.0
+draw via1 100.9 19.3 101.8 20.7
+# well of the buffer pfets joined to the shunt pair's
+draw nwell [expr {$shunt_right}] [expr {$shunt_bottom - 0.265}] [expr {$p1 + 0.1}] [expr {$shunt_bottom + 6.925}]
 
 # ports in schematic order
 foreach {name layer left bottom right top} [list \
         t1 metal2 0 24.0 1.4 26.0 \
-        t2 metal2 97.3 7.0 $width 9.0 \
-        range metal2 100.7 19.0 $width 21.0 \
+        t2 metal2 [expr {$width - 1.4}] 7.0 $width 9.0 \
+        range metal2 [expr {$width - 1.4}] 19.0 $width 21.0 \
         vb metal2 0.3 0 2.3 2.0 \
         vdd metal1 0 [expr {$height - $rail}] $width $height \
         vss metal1 0 0 $width $rail] {

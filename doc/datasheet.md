@@ -169,9 +169,9 @@ extracted core).
 ## Layout
 
 okt_core is 50582 um2 (core.toml: DRC clean, LVS match). M1 is drawn around its vb1 reference with
-dummies, the beta multiplier's pair and pfet mirror are interdigitated with dummies, R2 and R_sh are one
-array of identical res_high_po units with dummies, and the MIM capacitors are unit arrays. A guard ring
-surrounds the input stage.
+dummies, the beta multiplier's pair and pfet mirror are interdigitated with dummies, R2, R_sh and the
+low-range degeneration are one row of identical res_high_po units with dummies, and the MIM capacitors
+are unit arrays. A guard ring surrounds the input stage.
 
 ![okt_core layout](okt_core_layout.png)
 

@@ -172,6 +172,36 @@ its own transistor (612 against about 60 in the schematic), and the chain ran at
 high-range gain within 0.01 dB of the fixed-step run (37.185 against 37.190 dB, chain bench, tt, extracted
 core). The low-range gain moved by 0.06 dB.
 
+**Three capacitors no longer fit side by side (okt_gain).** Each plate is 1.86 um wider than its mim
+layer and plates of different nets keep 1.14 um apart, so Cc, C2 and a 36 um trim capacitor need 102.7 um
+of metal 3 in one row, more than the cell's 102.2 um; at 34 um the row leaves no room for t1's via stack
+at the left edge. C2's two capacitors are now stacked on the right and the cell grew upward from 41.0 to
+68.0 um, inside the core's outline (okt_core.area_um2 stays 50582).
+
+**The trim capacitor came out 30 by 30 um (signoff extract, okt_core).** LVS found C2 and its trim at
+2056 um2 in the schematic and 1800 in the layout: the kit's cap_mim_m3_1 generator clamps w and l to
+its own wmax and lmax of 30 um. The script passes wmax and lmax of 36 um; Magic's rules set no upper
+size and the kit's KLayout deck checks size only above 40 um.
+
+**Stacked tank capacitors broke three mim rules (okt_gain, Magic and KLayout DRC).** A plate reaches
+only 0.2 um past its mim layer at top and bottom, so abutted plates left the mim layers 0.4 um apart
+(capm.2a, 0.84 um). Moved apart, the trim capacitor's plate was unrelated metal 3 within 1.34 um of C2's
+mim layer (capm.11), and the kit's deck wants 1.2 um between bottom plates wherever no metal 3 fills the
+gap, the wider trim capacitor's overhang included (capm.2b). The trim capacitor sits 0.44 um higher and
+one metal 3 region joins both plates across its full width.
+
+**Switch ring contacts met at the shared corner (okt_gain, Magic DRC).** The two 50-finger switch
+devices abut, and their lower ring contacts drawn over the whole side met at the shared corner (mcon
+and metal 1 spacing). Each now draws them over 90% of its side.
+
+**Wide-metal spacing beside the deg drop (okt_gain, Magic DRC).** The metal 1 that joins the
+degeneration units' lower ends is wider than 3 um, so r2m's metal 1 beside it needs 0.28 um (met1.3b),
+not 0.14. It keeps 0.3 um.
+
+**Top-plate strap ended short of the trim capacitor (okt_gain, Magic DRC).** A capacitor's metal 4
+top plate starts 0.195 um inside its mim layer, and the strap joining the two top plates stopped in the
+gap (met4 spacing). It now overlaps both plates.
+
 ## Model
 
 **The block decks read 1.7 mA of core current and stopped (model/decks, tt).** The decks hold the tank
