@@ -11,7 +11,8 @@ rrange rangedrv range 1k
 vport src 0 dc 0 ac 2
 rport src port 50
 
-* device under test: the chain after tank 2 is the core's load
+* device under test
+* the chain after tank 2 is the core's load
 xboard port g s t1 t2 vdd 0 okt_board
 xdut g s t1 t2 out range vdd 0 okatank
 cadc out 0 2p
@@ -29,6 +30,10 @@ if i_core < 3.4
   echo "error: core current $&i_core mA, bias not running; no figures"
   quit 1
 end
+
+* m1's current leaves the chip through the source inductor
+let i_m1 = @l.xboard.ls[current]*1e3
+echo "i_m1_ma = $&i_m1"
 
 ac lin 41 60e6 100e6
 let gdb = db(v(t2))
