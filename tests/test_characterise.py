@@ -100,6 +100,14 @@ def test_reads_a_run(tmp_path):
     assert characterise.read_runs(tmp_path, "psrr", 1) == ["supply_gain_hi_db = 7.3\n"]
 
 
+def test_reads_a_post_script_after_its_run(tmp_path):
+    write_run(tmp_path, "tt", "static_max_v = 1.8\n")
+    (tmp_path / "spec" / "psrr" / "tt" / "post.log").write_text("burst_limit_dbm = -14\n")
+    text = characterise.read_runs(tmp_path, "psrr", 1)[0]
+    assert characterise.figures(text, ["static_max_v", "burst_limit_dbm"]) == {"static_max_v": 1.8,
+                                                                              "burst_limit_dbm": -14.0}
+
+
 def test_missing_run_log_fails(tmp_path):
     write_run(tmp_path, "tt", None)
     with pytest.raises(ValueError):

@@ -53,12 +53,18 @@ FIGURES = (
     Figure("noise_band", "nf_90_db", "dB", "max", "Noise figure at 90 MHz, high range"),
     Figure("noise_band", "nf_100_db", "dB", "max", "Noise figure at 100 MHz, high range"),
     Figure("noise_band", "nf_band_max_db", "dB", "max", "Highest noise figure from 60 to 100 MHz, high range"),
+    Figure("two_tone", "iip3_45_dbm", "dBm", "min", "Low-range input intercept, two tones of -45 dBm"),
+    Figure("two_tone", "iip3_35_dbm", "dBm", "min", "Low-range input intercept, two tones of -35 dBm"),
+    Figure("absmax", "static_max_v", "V", "max", "Largest voltage across a transistor's terminals, no signal"),
+    Figure("absmax", "burst_limit_dbm", "dBm", "min", "Largest 1 us port burst within the rating, high range"),
+    Figure("absmax", "range_low_v", "V", "max", "Range pin's lowest voltage within the rating"),
+    Figure("absmax", "range_high_v", "V", "min", "Range pin's highest voltage within the rating"),
 )
 SPREAD = (
     Figure("mismatch", "gain_hi_db", "dB", "", "High-range gain at 80 MHz"),
     Figure("mismatch", "phase_hi_deg", "deg", "", "High-range phase at 80 MHz, output against available port voltage"),
 )
-LONG_FIRST = ("compression", "overload", "psrr", "noise_band")
+LONG_FIRST = ("compression", "two_tone", "absmax", "overload", "psrr", "noise_band")
 
 HEAD = """# Characterisation
 
@@ -136,7 +142,8 @@ def spread(values):
 
 
 def read_runs(folder, bench, count):
-    """The run logs of one signoff sim call; each must exist, and its core must be the extracted one."""
+    """The run logs of one signoff sim call, each with its post script's output where it has one; each
+    must exist, and its core must be the extracted one."""
     runs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if len(runs) != count:
         raise ValueError(f"{folder}: {len(runs)} run logs of {bench}, expected {count}")
@@ -145,7 +152,8 @@ def read_runs(folder, bench, count):
         cells = log.with_name("cells.spice")
         if not cells.is_file() or EXTRACTED not in cells.read_text():
             raise ValueError(f"{log.parent}: the core was not simulated from its extracted layout")
-        texts.append(log.read_text(errors="replace"))
+        post = log.with_name("post.log")
+        texts.append(log.read_text(errors="replace") + (post.read_text(errors="replace") if post.is_file() else ""))
     return texts
 
 
