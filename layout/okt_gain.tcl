@@ -8,7 +8,7 @@ snap internal
 # device sizes
 set coupling_side 30
 set tank_side 30
-set trim_side 34
+set trim_side 36
 set bias_length 10
 set bias_segments 4
 set input_finger 5
@@ -17,6 +17,9 @@ set input_fingers 40
 set switch_finger 5
 set switch_length 0.15
 set switch_fingers 50
+set cascode_finger 5
+set cascode_length 0.15
+set cascode_fingers 10
 set unit_length 2
 set buffer_length 0.15
 
@@ -82,6 +85,8 @@ set switch_right [expr {$switch_left + 2 * $switch_span}]
 set input_span [expr {$input_fingers * $input_pitch + 1.14}]
 set input_left [expr {$switch_left + $switch_span - $input_span / 2.0}]
 set input_right [expr {$input_left + $input_span}]
+set cascode_span [expr {$cascode_fingers * $switch_pitch + 1.14}]
+set cascode_left [expr {$input_left - $cascode_span}]
 set input_bottom [expr {$switch_bottom + 6.57}]
 set array_left 41.9
 set array_bottom 13.5
@@ -107,6 +112,8 @@ foreach {name x} [list xmda $switch_left xmdb [expr {$switch_left + $switch_span
 }
 # no contacts on m3's lower ring, which it shares with the switch pair
 place xm3 sky130_fd_pr__nfet_01v8 $input_left $input_bottom w $input_finger l $input_length nf $input_fingers topc 1 botc 0 gbc 0
+# cascode abutted on m3's left, its ring contacts only on its own sides
+place xm4 sky130_fd_pr__nfet_01v8 $cascode_left $input_bottom w $cascode_finger l $cascode_length nf $cascode_fingers topc 1 botc 0 gbc 0 grc 0
 place xrg sky130_fd_pr__res_high_po_0p35 $bias_x $bias_y l $bias_length nx $bias_segments
 place xcc sky130_fd_pr__cap_mim_m3_1 $coupling_x $coupling_y w $coupling_side l $coupling_side
 
@@ -154,10 +161,13 @@ foreach left [list $switch_left [expr {$switch_left + $switch_span}]] {
 draw metal2 [expr {$switch_left + 0.3}] 0.5 [expr {$switch_right - 0.3}] [expr {$switch_centre - 0.3}]
 draw via1 [expr {$switch_left + 0.4}] 0.6 [expr {$switch_right - 0.4}] 4.6
 
-# m3: sources in the lower half to deg, drains in the upper half to t2
+# m3: sources in the lower half to deg, drains in the upper half to d3
 set input_centre [expr {$input_bottom + 2.975}]
 strip_vias $input_left $input_pitch $input_fingers 0 [expr {$input_centre - 2.1}] [expr {$input_centre - 0.4}]
 strip_vias $input_left $input_pitch $input_fingers 1 [expr {$input_centre + 0.4}] [expr {$input_centre + 2.1}]
+# m4: drains in the lower half to t2, sources in the upper half to d3, the fewer strips on d3
+strip_vias $cascode_left $switch_pitch $cascode_fingers 0 [expr {$input_centre - 2.1}] [expr {$input_centre - 0.4}]
+strip_vias $cascode_left $switch_pitch $cascode_fingers 1 [expr {$input_centre + 0.4}] [expr {$input_centre + 2.1}]
 
 # deg: one metal 2 sheet from the switch drains through the gap to m3's sources, then a bus
 # under the row to the degeneration units
@@ -206,17 +216,23 @@ foreach i {2 6} {
     draw via1 [expr {[unit_left $i] + 0.2}] [expr {$head_low + 0.15}] [expr {[unit_right $i] - 0.2}] [expr {$head_low_top - 0.15}]
 }
 
-# t2: m3's drains up to a metal 4 strap under the coupling cap, across the row into tank 2's top plates
+# d3: one metal 2 sheet over m3's drains and m4's sources
+set d3_low [expr {$input_centre + 0.3}]
+set d3_high [expr {$input_centre + 2.2}]
+draw metal2 [expr {$cascode_left + 0.3}] $d3_low [expr {$input_right - 0.3}] $d3_high
+
+# t2: m4's drains up to a metal 4 strap under the coupling cap, across m3 and the row into tank 2's top plates
 set strap_bottom 14.5
 set strap_top 17.1
-set t2_low [expr {$input_centre + 0.3}]
-set t2_high [expr {$input_centre + 2.2}]
-draw metal2 [expr {$input_left + 0.3}] $t2_low [expr {$input_right - 0.3}] $t2_high
-# metal 3 kept 1.34 um from the coupling cap's mim layer
-draw via2 [expr {$input_left + 0.5}] [expr {$t2_low + 0.1}] [expr {$input_right - 0.5}] 16.44
-draw metal3 [expr {$input_left + 0.4}] $t2_low [expr {$input_right - 0.4}] 16.55
-draw via3 [expr {$input_left + 0.5}] [expr {$t2_low + 0.1}] [expr {$input_right - 0.5}] 16.44
-draw metal4 [expr {$input_left + 0.3}] $strap_bottom [expr {$tank_x + 1.8}] $strap_top
+set t2_low [expr {$input_centre - 2.2}]
+set t2_high [expr {$input_centre - 0.3}]
+set cascode_right [expr {$input_left - 0.3}]
+draw metal2 [expr {$cascode_left + 0.3}] $t2_low $cascode_right $t2_high
+draw via2 [expr {$cascode_left + 0.5}] [expr {$t2_low + 0.1}] [expr {$cascode_right - 0.2}] [expr {$t2_high - 0.1}]
+draw metal3 [expr {$cascode_left + 0.4}] $t2_low [expr {$cascode_right - 0.1}] $t2_high
+draw via3 [expr {$cascode_left + 0.5}] [expr {$t2_low + 0.1}] [expr {$cascode_right - 0.2}] [expr {$t2_high - 0.1}]
+draw metal4 [expr {$cascode_left + 0.3}] $t2_low $cascode_right $strap_bottom
+draw metal4 [expr {$cascode_left + 0.3}] $strap_bottom [expr {$tank_x + 1.8}] $strap_top
 # r2a and rsa: upper ends bridged, r2a's end stacked up to the strap
 draw metal1 [unit_right 1] [expr {$head_high + 0.1}] [unit_left 2] [expr {$head_high_top - 0.1}]
 stack 0 3 [expr {[unit_left 1] + 0.2}] [expr {$head_high + 0.15}] [expr {[unit_right 1] - 0.2}] [expr {$head_high_top - 0.15}]
@@ -232,13 +248,15 @@ draw metal4 76.0 [expr {$tank_top - 0.9}] 96.0 [expr {$trim_y + 0.8}]
 draw metal3 $trim_x [expr {$tank_top - 0.1}] [expr {$width - 0.1}] [expr {$trim_y + 0.1}]
 draw metal4 [expr {$width - 0.58}] [expr {$tank_top - 0.1}] [expr {$width - 0.12}] [expr {$trim_y + 0.1}]
 
-# g: m3's gate bar up to the coupling cap's bottom plate, and left to the gate resistor
+# g: m3's gate bar up to the coupling cap's bottom plate, and on metal 2 over m4 to the gate resistor
 set gate_bottom [expr {$input_bottom + 5.635}]
 set gate_top [expr {$input_bottom + 6.48}]
-draw metal1 6.55 $gate_bottom [expr {$input_right - 0.72}] $gate_top
+draw metal1 [expr {$input_left + 0.3}] $gate_bottom [expr {$input_right - 0.72}] $gate_top
 set g_right [expr {$input_left + $input_span / 2.0}]
 draw via1 [expr {$input_left + 1.0}] [expr {$gate_bottom + 0.1}] $g_right [expr {$gate_top - 0.1}]
-draw metal2 [expr {$input_left + 0.9}] [expr {$gate_bottom + 0.05}] [expr {$g_right + 0.1}] [expr {$gate_top - 0.05}]
+draw metal1 6.55 $gate_bottom 7.45 $gate_top
+draw via1 6.65 [expr {$gate_bottom + 0.1}] 7.35 [expr {$gate_top - 0.1}]
+draw metal2 6.55 [expr {$gate_bottom + 0.05}] [expr {$g_right + 0.1}] [expr {$gate_top - 0.05}]
 draw via2 [expr {$input_left + 1.2}] [expr {$gate_bottom + 0.15}] [expr {$g_right - 0.2}] [expr {$coupling_y - 0.15}]
 draw metal3 [expr {$input_left + 1.1}] [expr {$gate_bottom + 0.05}] [expr {$g_right - 0.1}] [expr {$coupling_y + 0.1}]
 
@@ -302,6 +320,14 @@ draw metal2 [expr {$shunt_left + 0.3}] [expr {$shunt_centre - 2.2}] [expr {$shun
 draw metal2 [expr {$shunt_left - 0.2}] [expr {$shunt_centre + 0.3}] 93.3 [expr {$shunt_centre + 2.2}]
 # well ring to the vdd bar
 via [expr {$shunt_left - 0.13}] [expr {$shunt_centre + 0.4}] [expr {$shunt_left + 0.13}] [expr {$shunt_centre + 2.1}]
+# m4's gates: at this length the contacts alternate top and bottom; both bars joined over its left
+# ring, then up under the coupling cap and right onto the well ring's via
+set cascode_centre [expr {$input_bottom + 3.285}]
+draw metal1 [expr {$cascode_left - 0.45}] [expr {$cascode_centre + 2.66}] $cascode_right $gate_top
+draw metal1 [expr {$cascode_left - 0.45}] [expr {$cascode_centre - 2.89}] $cascode_right [expr {$cascode_centre - 2.66}]
+draw metal1 [expr {$cascode_left - 0.45}] [expr {$cascode_centre - 2.89}] [expr {$cascode_left + 0.2}] $gate_top
+draw metal1 [expr {$cascode_left + 1.8}] $gate_top [expr {$cascode_right - 1.2}] [expr {$shunt_centre + 2.15}]
+draw metal1 [expr {$cascode_left + 1.8}] [expr {$shunt_centre + 0.35}] [expr {$shunt_left + 0.13}] [expr {$shunt_centre + 2.15}]
 # gate bars at both edges, tied at the right
 draw metal1 [expr {$shunt_left + 0.4}] [expr {$shunt_bottom + 0.195}] [expr {$shunt_right + 0.7}] [expr {$shunt_bottom + 0.625}]
 draw metal1 [expr {$shunt_left + 0.9}] [expr {$shunt_bottom + 6.035}] [expr {$shunt_right + 0.7}] [expr {$shunt_bottom + 6.465}]

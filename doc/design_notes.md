@@ -213,6 +213,15 @@ not 0.14. It keeps 0.3 um.
 top plate starts 0.195 um inside its mim layer, and the strap joining the two top plates stopped in the
 gap (met4 spacing). It now overlaps both plates.
 
+**Cascode shorted t2 and d3 to vdd (signoff extract, okt_core).** M4's gate bar was drawn at the height
+of M3's, but at 0.15 um the kit's generator alternates gate contacts top and bottom whatever botc says,
+and centres the diffusion, so the bar lay on the strips' metal 1 of both nets. M4 now has a bar on each
+contact row, the two joined over its left ring.
+
+**Wide-metal spacing at the cascode's gate bar (okt_gain, Magic and KLayout DRC).** The riser from M4's
+gate bar towards vdd was 3.8 um wide, which made the bar wide metal 1 (met1.3b, 0.28 um) 0.16 um from
+the strips below. The riser is 2.6 um wide.
+
 ## Model
 
 **The block decks read 1.7 mA of core current and stopped (model/decks, tt).** The decks hold the tank
