@@ -5,7 +5,7 @@ BLOCKS := okt_lna okt_gain okt_bias okt_core
 B ?= ac
 C ?= tt
 
-.PHONY: test unit signoff layout true crossings characterise plots chain bench gmid clean
+.PHONY: test unit signoff layout true rail crossings characterise plots chain bench gmid clean
 
 # the test command: bench proofs, the drawn core, then every sign-off configuration
 test: unit signoff
@@ -36,6 +36,12 @@ true: layout
 	  cell=$${entry%%:*}; config=$${entry#*:}; \
 	  signoff extract $$config $$cell || exit 1; \
 	  $(PYTHON) tools/true_netlist.py build/extracted/$$cell.spice build/true/$$cell.spice || exit 1; \
+	done
+
+# the core with its rails' resistance against capacitance alone, at tt and ss_hot, outside CI
+rail: layout
+	@for parasitics in rc c; do \
+	  signoff sim -j 2 --samples 0 -D parasitics=$$parasitics --out build/rail/$$parasitics characterise/rail.toml core ac || exit 1; \
 	done
 
 # the crossings of the specification's ranges, outside CI
