@@ -1,7 +1,7 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS := signoff/core.toml signoff/okatank.toml signoff/margins.toml
-BLOCKS := okt_lna okt_gain okt_bias okt_core
+CONFIGS := signoff/core.toml signoff/sk.toml signoff/okatank.toml signoff/margins.toml
+BLOCKS := okt_lna okt_gain okt_bias okt_core okt_sk
 B ?= ac
 C ?= tt
 
@@ -16,8 +16,8 @@ unit:
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the core's layout, block by block, then the core that places them; a block whose script stops
-# short leaves no cell behind, so the check below fails the build
+# the core's layout, block by block, then the core that places them, and the filter that sits beside
+# it; a block whose script stops short leaves no cell behind, so the check below fails the build
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
@@ -47,6 +47,8 @@ plots: layout
 	$(PYTHON) tools/plots.py
 	signoff extract signoff/core.toml okt_core
 	$(PYTHON) tools/layout_png.py okt_core
+	signoff extract signoff/sk.toml okt_sk
+	$(PYTHON) tools/layout_png.py okt_sk --width 900 --height 450
 
 # the main job: the whole chain's transient at the typical corner
 chain:

@@ -71,19 +71,19 @@ rows at the crossings of the specification's ranges are in doc/crossings.md.
 ```
 bash .ci/run        # installs what is missing, then runs the test command
 make test           # the test command: bench proofs (pytest), make layout, then signoff run on
-                    # signoff/core.toml, signoff/okatank.toml and signoff/margins.toml
+                    # signoff/core.toml, signoff/sk.toml, signoff/okatank.toml and signoff/margins.toml
 ```
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45, Magic, Netgen, KLayout and the
 SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `.ci/run` prints.
 
-Other targets: `make layout` (the core's layout into build/layout/), `make crossings` (every bench at the
+Other targets: `make layout` (the core's and the filter's layouts into build/layout/), `make crossings` (every bench at the
 crossings of the specification's ranges, outside CI, written to doc/crossings.md), `make chain` (the whole
 chain's transient at the typical corner), `make bench B=ac C=ss_hot` (one bench at one corner), `make gmid`
 (the gm/ID, fT and ID/W tables that every device was sized from, written to build/gmid/).
 `make plots` runs the model bench at the five corners and draws the datasheet's curves into doc/plots/
-(tools/plots.py, which needs matplotlib), then doc/okt_core_layout.png from the GDS that `signoff extract` writes
+(tools/plots.py, which needs matplotlib), then doc/okt_core_layout.png and doc/okt_sk_layout.png from the GDS that `signoff extract` writes
 (tools/layout_png.py). `make characterise` runs the characterisation of the datasheet outside CI
 (tools/characterise.py, benches in characterise/) and writes doc/characterisation.md.
 
@@ -92,11 +92,11 @@ chain's transient at the typical corner), `make bench B=ac C=ss_hot` (one bench 
 | path | what |
 |---|---|
 | ip/ | one block a file: okt_lna, okt_gain, okt_bias, okt_core, okt_sk, okt_buf, okt_pad, okt_pad_range, and okatank (the level above) |
-| layout/ | Magic scripts that draw okt_lna, okt_gain and okt_bias from the kit's device generators, and okt_core, which places and wires them |
+| layout/ | Magic scripts that draw okt_lna, okt_gain, okt_bias and okt_sk from the kit's device generators, and okt_core, which places and wires the first three |
 | bench/ | ngspice benches (ac, noise, power, chain, sk_loop, startup for every supply ramp, startup_dip, op, core), the board and the transducer model |
-| signoff/ | the sign-off configurations (okatank, core, margins, and the crossings outside CI), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (okatank, core, sk, margins, and the crossings outside CI), the locked limits and the pending list |
 | model/ | the chain's model in Python: the raw-file reader, block parameters, gain and noise equations, distortion, the two-tone and pulse-echo records, the model bench and its block decks (model/decks/) |
 | characterise/ | the characterisation benches and their configuration, outside CI |
 | tests/ | proofs of the benches' and the model's measurements on networks of known answer (tests/cases/), and the planted faults (tests/faults/) |
 | tools/ | the sizing tables (gmid.py), the layout picture (layout_png.py), the datasheet's curves (plots.py), the characterisation (characterise.py) and the crossings table (crossings_table.py) |
-| doc/ | the datasheet and its plots, the characterisation, the design review, the design notes, the crossings and the layout picture |
+| doc/ | the datasheet and its plots, the characterisation, the design review, the design notes, the crossings and the layout pictures |

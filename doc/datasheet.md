@@ -175,6 +175,14 @@ surrounds the input stage.
 
 ![okt_core layout](okt_core_layout.png)
 
+okt_sk, the filter, is 150 x 75 um (11250 um2; sk.toml: DRC clean, LVS match), drawn to sit beside okt_core
+with its in pin level with the core's t2 pin and its vdd rail on the core's vdd spine. Cc2 is four 30 um MIM
+units; C1 and C2 are six and two units of one 10 um MIM; the two filter resistors are equal res_high_po
+units between two dummies; the follower and the current source are two rows of 40 fingers each, the
+follower in its own n-well tied to out; the mirror gate capacitor lies over the current source.
+
+![okt_sk layout](okt_sk_layout.png)
+
 ## Plots
 
 `make plots` runs the model bench at the five corners through `signoff sim` and draws these from its run

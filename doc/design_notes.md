@@ -172,6 +172,32 @@ its own transistor (612 against about 60 in the schematic), and the chain ran at
 high-range gain within 0.01 dB of the fixed-step run (37.185 against 37.190 dB, chain bench, tt, extracted
 core). The low-range gain moved by 0.06 dB.
 
+**MIM rows 1.2 um apart left no room for the top-plate bar (okt_sk, Magic DRC).** The met4 bar that joins
+the top plates between two rows of units ran 0.26 um from the ends of the units' bottom-plate via3 strips
+(met4.2, 0.3 um). The rows are 1.6 um apart, and the bar keeps 0.5 um from both ends.
+
+**Stacked pfet rows at a 6.66 um pitch (okt_sk, Magic DRC).** The two rows' n-tap rings came 0.18 um apart
+(diff/tap.3, 0.27 um). Each device's two rows now sit at the generator's 6.31 um cell pitch and share one
+ring.
+
+**Ring strip to the rail made wide metal (okt_sk, Magic DRC).** A met1 strip from the current source's top
+ring to the vdd rail merged with the rail into wide metal, which must keep 0.28 um from other met1, and the
+top row's gate bar was 0.26 um away (met1.3b). The ring is tied at its side to the met2 vdd bar instead.
+
+**Mirror capacitor's bottom plate open (signoff extract, okt_sk).** Its met3 tab reached the vdd rail
+through a via2 and a via1 on two met2 pads that did not touch, and port vdd lacked one bottom plate. One met2
+pad holds both vias.
+
+**Filter corner 120.8 MHz on the drawn filter (sk_loop, okatank.toml, tt, extracted core and filter; 128.1
+MHz with the schematic filter).** C1 and C2 were redrawn as six and two units of one 10 um MIM (1.25 and
+0.42 pF for 1.3 and 0.4 pF), so that their ratio holds over process; of the splits tried in a scratch copy
+of the deck (tt, schematic filter), six to two kept the most margin: 5.95 dB against 5.37 to 5.65 dB for
+seven to two of 10 um, ten to three of 8 um and thirteen to four of 7 um units. The extraction then adds
+71 fF from n1 to fb, most of it the MIM overlap counted twice, and 45 fF from n2 to vss, and C1 x C2 rose
+about 10% over the schematic's. The arms went from 4.6 to 4.1 um (1.34 to 1.22 kohm): 129.5 MHz and a
+margin of 6.00 dB, against 5.68 dB with the schematic filter (sk_loop, okatank.toml, tt, extracted core and
+filter).
+
 ## Model
 
 **The block decks read 1.7 mA of core current and stopped (model/decks, tt).** The decks hold the tank
