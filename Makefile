@@ -1,7 +1,7 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS := signoff/core.toml signoff/okatank.toml signoff/margins.toml
-BLOCKS := okt_lna okt_gain okt_bias okt_core
+CONFIGS := signoff/core.toml signoff/buf.toml signoff/okatank.toml signoff/margins.toml
+BLOCKS := okt_lna okt_gain okt_bias okt_core okt_buf
 B ?= ac
 C ?= tt
 
@@ -16,8 +16,8 @@ unit:
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the core's layout, block by block, then the core that places them; a block whose script stops
-# short leaves no cell behind, so the check below fails the build
+# the core's blocks, the core that places them, then the buffer; a block whose script stops short
+# leaves no cell behind, so the check below fails the build
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
