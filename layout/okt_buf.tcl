@@ -60,10 +60,10 @@ proc place {name type x y args} {
 }
 
 # follower: gates below, ring contacts on the right
-place xmf sky130_fd_pr__nfet_01v8 [expr {$follower_x - 6.47}] [expr {$follower_y - 3.13}] \
+place xmf sky130_fd_pr__nfet_01v8 [expr {$follower_x - $follower_fingers / 2.0 * $follower_pitch - 0.57}] [expr {$follower_y - 3.13}] \
     w $finger l $follower_length nf $follower_fingers guard 1 topc 0 botc 1 viagr 100
 # sink: gates above, ring contacts below on the vss rail
-place xms sky130_fd_pr__nfet_01v8 [expr {$sink_x - 9.26}] [expr {$sink_y - 3.13}] \
+place xms sky130_fd_pr__nfet_01v8 [expr {$sink_x - $sink_fingers / 2.0 * $sink_pitch - 0.57}] [expr {$sink_y - 3.13}] \
     w $finger l $sink_length nf $sink_fingers guard 1 topc 1 botc 0 viagb 100
 # gate filter: resistor segments in series, the capacitor over the devices
 place xrb sky130_fd_pr__res_high_po_0p35 [expr {$filter_x - 1.42}] [expr {$filter_y - 8.33}] \
