@@ -1,4 +1,4 @@
-okatank buffer: the follower's gain at 80 MHz into the 2 pF ADC load, driven from the filter's output
+okatank buffer: the follower's gain at 80 MHz into the 2 pF ADC load, the whole chain driving it from the filter's output
 .include ip/okatank.spice
 .include bench/board.spice
 
@@ -11,7 +11,7 @@ rrange rangedrv range 1k
 vport src 0 dc 0 ac 2
 rport src port 50
 
-* device under test: the whole chain, so that the filter drives the buffer from its own output impedance
+* device under test
 xboard port g s t1 t2 vdd 0 okt_board
 xdut g s t1 t2 out range vdd 0 okatank
 cadc out 0 2p

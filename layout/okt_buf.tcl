@@ -34,7 +34,8 @@ set filter_y 17.3
 set cap_x 18.03
 set cap_y 16.2
 
-# isolated p-well: n-well ring outline, deep n-well 0.45 inside it, ring 1.55 wide
+# isolated p-well: an n-well ring 1.55 wide whose inside just clears the follower's generated p-well,
+# the deep n-well 0.45 inside the ring's outline
 set ring_left [expr {$follower_x - 8.335}]
 set ring_right [expr {$follower_x + 8.335}]
 set ring_bottom 21.2

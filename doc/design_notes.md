@@ -172,6 +172,20 @@ its own transistor (612 against about 60 in the schematic), and the chain ran at
 high-range gain within 0.01 dB of the fixed-step run (37.185 against 37.190 dB, chain bench, tt, extracted
 core). The low-range gain moved by 0.06 dB.
 
+**Planted buffer fault no longer caught once the buffer was drawn (signoff run okatank.toml --only
+faults).** tests/faults/buffer_sink_tenth.patch cut the sink to a tenth in ip/okt_buf.spice, but with
+okt_buf's layout key in okatank.toml the ac bench simulates the extracted buffer, which the patch does not
+reach, and flat_hi stayed met. The patch now draws the sink with 2 fingers in layout/okt_buf.tcl and the
+fault builds the layout: flat_hi 4.59 dB at ss_hot (limit 4 dB, ac bench, extracted core and buffer).
+
+**Drawn buffer's well junctions below the named capacitors (signoff extract buf.toml okt_buf).** The
+kit's Magic rules take a well junction as area only, 0.12 fF/um2: 11 fF for the p-well (13.6 x 6.9 um) to
+the deep n-well and 17 fF for the deep n-well (15.8 x 9.1 um) to the substrate. The extracted buffer holds
+28.5 fF from out to vdd and 28.1 fF from vdd to vss, wiring included, where cj_pwell and cj_dnwell held 98
+and 88 fF from the kit's zero-bias cj and cjsw on wells estimated larger. The kit's values at the drawn
+sizes (51 and 52 fF) added to the extracted buffer move buf_gain_db from -0.355 to -0.358 dB (buf bench,
+tt, scratch deck), so the extracted figures stand. The extraction brings no pw2dn diode.
+
 ## Model
 
 **The block decks read 1.7 mA of core current and stopped (model/decks, tt).** The decks hold the tank
