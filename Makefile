@@ -1,7 +1,7 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS := signoff/core.toml signoff/sk.toml signoff/okatank.toml signoff/margins.toml
-BLOCKS := okt_lna okt_gain okt_bias okt_core okt_sk
+CONFIGS := signoff/core.toml signoff/sk.toml signoff/buf.toml signoff/okatank.toml signoff/true.toml signoff/margins.toml
+BLOCKS := okt_lna okt_gain okt_bias okt_core okt_sk okt_buf
 B ?= ac
 C ?= tt
 
@@ -13,11 +13,11 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout true
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the core's layout, block by block, then the core that places them, and the filter that sits beside
-# it; a block whose script stops short leaves no cell behind, so the check below fails the build
+# the core's blocks, the core that places them, then the filter and the buffer beside it; a block whose
+# script stops short leaves no cell behind, so the check below fails the build
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
@@ -28,7 +28,7 @@ layout:
 
 # netlists with the MIMs' metal4-to-metal3 overlap taken out, which Magic counts twice:
 # one word a drawn cell, CELL:its configuration
-TRUE_CELLS := okt_core:signoff/core.toml
+TRUE_CELLS := okt_core:signoff/core.toml okt_sk:signoff/sk.toml okt_buf:signoff/buf.toml
 true: layout
 	rm -rf build/true
 	mkdir -p build/true
@@ -53,9 +53,10 @@ crossings: layout
 characterise: layout
 	$(PYTHON) tools/characterise.py
 
-# the datasheet's curves: the model bench at the five corners, each run folder kept, then the layout picture
+# the datasheet's curves: the model bench at the five corners, each run folder kept, then the layout
+# pictures from the GDS that each extraction writes
 PLOT_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
-plots: layout
+plots: true
 	rm -rf build/plots
 	mkdir -p build/plots
 	@for corner in $(PLOT_CORNERS); do \
@@ -63,10 +64,9 @@ plots: layout
 	  cp -r build/signoff/okatank.sim.model/spec/model/$$corner build/plots/$$corner; \
 	done
 	$(PYTHON) tools/plots.py
-	signoff extract signoff/core.toml okt_core
 	$(PYTHON) tools/layout_png.py okt_core
-	signoff extract signoff/sk.toml okt_sk
 	$(PYTHON) tools/layout_png.py okt_sk --width 900 --height 450
+	$(PYTHON) tools/layout_png.py okt_core okt_sk okt_buf --name okatank_channel --width 1200 --height 450
 
 # the main job: the whole chain's transient at the typical corner
 chain:
