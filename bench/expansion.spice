@@ -4,12 +4,12 @@ okatank expansion: low-range gain of an 80 MHz tone at a small level and 2 dB un
 
 * available power at the port, each level held 300 ns and reached over 25 ns; the large level sits 2 dB
 * under the low range's input 1 dB compression point at tt
-.param f_tone=80e6 t_small=30u t_large=30.3u t_end=30.6u t_edge=25n
+.param f_tone=80e6 t_small=0.2u t_large=0.5u t_end=0.8u t_edge=25n
 .param p_small=-50 p_large=-23
 .param a_small={sqrt(0.1)*pow(10, p_small/20)} a_large={sqrt(0.1)*pow(10, p_large/20)}
 
-* supply ramp; the range pin low from the start through the pad driver's resistance
-vsup vdd 0 pwl(0 0 10u {vdd})
+* supply; the range pin low through the pad driver's resistance
+vsup vdd 0 {vdd}
 vrange rangedrv 0 dc 0
 rrange rangedrv range 1k
 
@@ -28,30 +28,24 @@ cadc out 0 2p
 .control
 set num_threads=1
 option trtol=1 reltol=1e-4
-tran 10n 30.6u
 
-* bias settled before the tone
-let isup = -i(vsup)
-meas tran i_early avg isup from=29.0u to=29.5u
-meas tran i_late avg isup from=29.5u to=30.0u
-let i_core = i_late*1e3
-let drift = abs(i_late - i_early)/i_late
+* the transient starts from the settled operating point, since the start-up benches prove the bias's
+* start; a dead bias still passes a small signal, so below 3.4 mA the run is void
+op
+let i_core = -i(vsup)*1e3
 echo "i_core_ma = $&i_core"
-if drift > 0.005
-  echo "error: supply current still moving before the tone ($&drift); no figures"
-  quit 1
-end
 if i_core < 3.4
   echo "error: core current $&i_core mA, bias not running; no figures"
   quit 1
 end
+tran 10n 0.8u
 
 * 80 MHz component over the last 150 ns (12 periods) of each level under a hann window, output
 * against the available port voltage
 let omega = 2*pi*80e6
 let ends = vector(2)
-let ends[0] = 30.3u
-let ends[1] = 30.6u
+let ends[0] = 0.5u
+let ends[1] = 0.8u
 let gains = vector(2)
 let k = 0
 while k < 2

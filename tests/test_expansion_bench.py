@@ -40,9 +40,3 @@ def test_expansion_dead_bias_voids_the_run():
     assert code != 0
     with pytest.raises(ValueError):
         figures(output, ["expansion_lo_db"])
-
-
-def test_expansion_unsettled_supply_voids_the_run():
-    code, output = run("expansion", "settling_load", params=".param settle_from=27u\n")
-    assert code != 0
-    assert "still moving" in output
