@@ -71,11 +71,36 @@ set t1_low [expr {$row + 24.0}]
 set t1_high [expr {$row + 26.0}]
 rect metal2 [expr {$lna_x + $lna_width}] $t1_low $gain_x $t1_high
 
-# vss: the two stages' rails joined, then a spine down the left side to the bias rail
-rect metal1 [expr {$lna_x + $lna_width}] $row $gain_x [expr {$row + $rail}]
+# vss: the input stage's rail and the bias rail on a spine down the left side
 rect metal1 $spine_left $row $lna_x [expr {$row + $rail}]
 rect metal1 $spine_left 0 0 $rail
 rect metal1 $spine_left 0 [expr {$spine_left + $rail}] [expr {$row + $rail}]
+
+# stage 2's return on its own: from the gain stage's metal 3 sheet along the channel and under the input
+# stage's rail on metals 3 to 5, then down the spine to the pin's middle, so that the input stage's rail
+# and the reference's tap on it carry only the input stage's own current
+set pin_middle [expr {($row + $rail) / 2.0}]
+set return_low [expr {$bias_height + 0.3}]
+set return_high [expr {$row + 6.0}]
+set return_right [expr {$gain_x + 53.08}]
+foreach layer {metal3 metal4 metal5} {
+    rect $layer $spine_left $return_low [expr {$gain_x + 3.2}] $return_high
+    rect $layer $spine_left $return_low $return_right $row
+    rect $layer $spine_left [expr {$pin_middle - 6.0}] [expr {$spine_left + $rail}] $return_high
+}
+rect metal2 $spine_left [expr {$pin_middle - 6.0}] [expr {$spine_left + $rail}] [expr {$pin_middle + 6.0}]
+# the cuts in short pieces, since resistance extraction puts one node in the middle of each
+for {set y [expr {$pin_middle - 5.8}]} {$y < $return_high - 3.0} {set y [expr {$y + 3.9}]} {
+    set cuts [expr {$y < $pin_middle + 5.0 ? {via1 via2 via3 via4} : {via3 via4}}]
+    foreach cut $cuts {
+        rect $cut [expr {$spine_left + 0.2}] $y [expr {$spine_left + $rail - 0.2}] [expr {$y + 3.0}]
+    }
+}
+for {set x [expr {$gain_x + 3.4}]} {$x < $return_right - 3.0} {set x [expr {$x + 6.0}]} {
+    foreach cut {via3 via4} {
+        rect $cut $x [expr {$return_low + 0.2}] [expr {$x + 5.0}] [expr {$row - 0.4}]
+    }
+}
 
 # vdd: every block's top rail to a spine on the right side
 set spine_width 5.0
@@ -86,6 +111,19 @@ rect metal1 $bias_width $bias_vdd [expr {$spine_right + $spine_width}] $bias_hei
 rect metal1 [expr {$gain_x + $gain_width}] $gain_vdd [expr {$spine_right + $spine_width}] [expr {$row + $gain_height}]
 rect metal1 [expr {$lna_x + $lna_width}] $lna_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
 rect metal1 $spine_right $bias_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
+
+# both tanks' capacitors to the spine on metal 3: tank 2's bottom plates out at the gain stage's right
+# edge, tank 1's over the gain stage, then down onto the spine along its length
+set gain_top [expr {$row + $gain_height}]
+set lna_top [expr {$row + $lna_height}]
+set vdd_right [expr {$spine_right + $spine_width}]
+rect metal3 [expr {$gain_x + $gain_width - 0.2}] [expr {$row + 10.0}] $vdd_right $gain_top
+rect metal3 [expr {$gain_x + 35.8}] [expr {$gain_top - 1.0}] $vdd_right $gain_top
+rect metal3 [expr {$lna_x + $lna_width - 2.1}] $gain_top $vdd_right [expr {$lna_top - $rail - 0.7}]
+rect metal2 $spine_right [expr {$row + 10.0}] $vdd_right [expr {$lna_top - $rail - 0.7}]
+foreach cut {via1 via2} {
+    rect $cut [expr {$spine_right + 0.2}] [expr {$row + 10.2}] [expr {$vdd_right - 0.2}] [expr {$lna_top - $rail - 0.9}]
+}
 
 # ports, labelled on the blocks' own pins
 pin g metal2 $lna_x [expr {$row + 7.9}] [expr {$lna_x + 2.0}] [expr {$row + 10.1}] 1

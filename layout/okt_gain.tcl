@@ -160,6 +160,9 @@ foreach left [list $switch_left [expr {$switch_left + $switch_span}]] {
 }
 draw metal2 [expr {$switch_left + 0.3}] 0.5 [expr {$switch_right - 0.3}] [expr {$switch_centre - 0.3}]
 draw via1 [expr {$switch_left + 0.4}] 0.6 [expr {$switch_right - 0.4}] 4.6
+# and up to a metal 3 sheet on the lower edge: stage 2's own return, which the core takes to its vss pin
+draw metal3 [expr {$switch_left + 0.2}] 0 [expr {$switch_right - 0.2}] [expr {$switch_centre - 0.2}]
+draw via2 [expr {$switch_left + 0.4}] 0.6 [expr {$switch_right - 0.4}] [expr {$switch_centre - 0.4}]
 
 # m3: sources in the lower half to deg, drains in the upper half to d3
 set input_centre [expr {$input_bottom + 2.975}]

@@ -229,10 +229,13 @@ rect m1 [lindex $channel 0] [expr {$top1 + 0.5}] [lindex $channel 1] [expr {$rin
 cut via1 m1 m2 [expr {[lindex $g 0] + 0.1}] 6.45 [expr {[lindex $g 1] - 0.1}] 7.45
 rect m2 [expr {$ref_centre - 1.1}] 0 [expr {$ref_centre + 1.1}] 7.6
 
-# source track over the input row, out to the left edge
+# source track over the input row, out to the left edge and on to the third gap in the cgs array
 set source_low [expr {$row1 + 0.95}]
 set source_high [expr {$row1 + 4.9}]
-rect m2 0 $source_low [lindex [ends $in_right s] 1] $source_high
+rect m2 0 $source_low [expr {$first_column + 2 * $column_pitch + 17.4}] $source_high
+# and down to the gate bus, round the reference's drain
+rect m2 0 [expr {$gate_high + 0.3}] [expr {$ref_llx - 0.4}] $source_low
+rect m2 [expr {$ref_urx + 0.4}] [expr {$gate_high + 0.3}] [expr {$first_column + 2 * $column_pitch + 17.4}] $source_low
 strap $in_left s [expr {$source_low + 0.15}] [expr {$source_high - 0.15}]
 strap $in_right s [expr {$source_low + 0.15}] [expr {$source_high - 0.15}]
 
@@ -306,6 +309,9 @@ rect m1 [expr {$rg_llx + 0.3}] [expr {$gate_low}] [expr {$rg_llx + 1.1}] [expr {
 cut via1 m1 m2 [expr {$rg_llx + 0.4}] [expr {$g_track_low + 0.2}] [expr {$rg_llx + 1.0}] [expr {$g_track_high - 0.3}]
 cut via1 m1 m2 [expr {$rg_llx + 0.4}] [expr {$gate_low + 0.2}] [expr {$rg_llx + 1.0}] [expr {$gate_high - 0.2}]
 
+# the source track taller from the pin to the row, under the g track
+rect m2 0 $source_low [expr {$tap_column + 3.1}] [expr {$g_track_low - 0.5}]
+
 # switch gate to chg
 set g [gates $box(switch) $switch_fingers]
 set strap_low [expr {$sw_lly + 5.29}]
@@ -355,21 +361,57 @@ set c0 $first_column
 set mim_top [expr {$mim_bottom + 2 * $mim_pitch + $cgs_unit}]
 rect m3 [expr {$c0 - 15.93}] [expr {$mim_bottom - 0.2}] [expr {$c3 + 15.93}] [expr {$mim_top + 0.2}]
 rect m3 0.4 12.3 [expr {$c0 - 15.9}] [expr {$mim_top + 0.2}]
-cut via2 m2 m3 0.7 [expr {$source_low + 0.3}] 2.2 [expr {$source_high - 0.3}]
+cut via2 m2 m3 0.7 [expr {$source_low + 0.3}] [expr {$c0 - 15.85}] [expr {$g_track_low - 0.8}]
+# the source track strapped to the sheet in the gaps between columns, so that m1's 4 mA
+# reaches the pin through the sheet as well; a column's mim layer spans 15.73 um left and
+# 14.27 um right of its origin, and via2 keeps 0.1 um from it
+for {set c 0} {$c < 3} {incr c} {
+    set gap [expr {$first_column + $c * $column_pitch + 14.37}]
+    cut via2 m2 m3 $gap [expr {$source_low + 0.3}] [expr {$gap + 2.8}] [expr {$source_high - 0.3}]
+}
 
-# cgs top plates to g along the left edge
-set bar_low [expr {$mim_top + 0.5}]
-set bar_high [expr {$mim_top + 2.1}]
+# cgs top plates to g along the left edge, the bar over the top rail
+set bar_low [expr {$mim_top + 0.6}]
+set bar_high [expr {$height - 0.3}]
 for {set c 0} {$c < 4} {incr c} {
     set cx [expr {$first_column + $c * $column_pitch}]
     rect m4 [expr {$cx - 1.0}] [expr {$mim_top - 6.0}] $cx $bar_high
 }
 rect m4 [expr {$c3 - 1.0}] [expr {$mim_bottom + $mim_pitch + $cgs_unit - 3.0}] $c3 [expr {$mim_bottom + 2 * $mim_pitch + 3.0}]
 rect m4 0.4 $bar_low [expr {$c3 + 1.0}] $bar_high
-rect m4 0.4 10.3 2.4 $bar_high
+rect m4 0.4 7.9 3.7 $bar_high
 rect m3 0.4 7.9 2.4 11.8
 cut via2 m2 m3 0.6 8.1 2.2 9.9
-cut via3 m3 m4 0.6 10.5 2.2 11.6
+cut via3 m3 m4 0.6 8.1 2.2 11.6
+
+# and from a metal 5 sheet over the array: the input loop's current reaches every plate through via4
+# in the strip, the bar and the gaps between rows, where metal 4 now joins the plates across their
+# width; via4 may not land on a plate's own contact, and it is drawn in short pieces, since resistance
+# extraction puts one node in the middle of each piece
+proc via4_row {x1 y1 x2 y2} {
+    set n [expr {max(1, round(($x2 - $x1) / 6.0))}]
+    set step [expr {($x2 - $x1) / $n}]
+    for {set i 0} {$i < $n} {incr i} {
+        rect via4 [expr {$x1 + $i * $step}] $y1 [expr {$x1 + ($i + 1) * $step - 0.8}] $y2
+    }
+}
+set plate_left 15.5
+set plate_right 14.05
+set plate_end 14.8
+for {set c 0} {$c < 4} {incr c} {
+    set cx [expr {$first_column + $c * $column_pitch}]
+    for {set r 0} {$r < 2} {incr r} {
+        set gap_low [expr {$mim_bottom + $r * $mim_pitch + $cgs_unit / 2.0 + $plate_end}]
+        set gap_high [expr {$mim_bottom + ($r + 1) * $mim_pitch + $cgs_unit / 2.0 - $plate_end}]
+        rect m4 [expr {$cx - $plate_left}] [expr {$gap_low - 0.1}] [expr {$cx + $plate_right}] [expr {$gap_high + 0.1}]
+        via4_row [expr {$cx - $plate_left + 0.2}] [expr {$gap_low + 0.1}] [expr {$cx + $plate_right + 0.6}] [expr {$gap_high - 0.1}]
+    }
+}
+for {set y 8.1} {$y < $bar_low - 3.0} {set y [expr {$y + 6.0}]} {
+    rect via4 0.6 $y 3.5 [expr {$y + 2.9}]
+}
+via4_row 0.6 [expr {$bar_low + 0.2}] [expr {$c3 + 1.6}] [expr {$bar_high - 0.2}]
+rect m5 0.4 7.9 [expr {$c3 + 15.93}] $bar_high
 
 # tank capacitor
 set c4 [expr {$c3 + $column_pitch + 0.5}]
