@@ -2,7 +2,7 @@
 * each inductor carries the series loss of Q = 30 at 80 MHz: r = 2 pi 80 MHz L / 30
 
 .subckt okt_board port g s t1 t2 vdd vss
-+ lg=165n ls=22n l1=440n l2=750n cdc=1n
++ lg=168n ls=23n l1=440n l2=750n cdc=1n
 
 * dc block
 cdc port nc {cdc}
