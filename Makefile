@@ -46,7 +46,7 @@ rail: layout
 
 # the crossings of the specification's ranges, outside CI
 crossings: layout
-	signoff run signoff/crossings.toml; signoff run signoff/margins.toml; signoff run signoff/crossings_margins.toml; \
+	signoff run characterise/crossings.toml; signoff run signoff/margins.toml; signoff run characterise/crossings_margins.toml; \
 	  $(PYTHON) tools/crossings_table.py
 
 # compression, supply gain, overload recovery, noise across the band and mismatch, outside CI

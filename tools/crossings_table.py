@@ -17,9 +17,9 @@ HEAD = """# Crossings
 
 The five corners of the specification hold slow transistors with high passives and fast transistors with
 low passives. The crossings below hold the other combinations that the specification's ranges allow. They
-were run outside CI by `make crossings`: signoff/crossings.toml runs every bench of signoff/okatank.toml at
-these corners on the netlist that okatank.toml names (the core extracted from its layout, the filter,
-buffer and pads as schematic), and signoff/margins.toml and signoff/crossings_margins.toml run the
+were run outside CI by `make crossings`: characterise/crossings.toml runs every bench of signoff/okatank.toml
+at these corners on the netlists that okatank.toml names (the core, the filter and the buffer extracted from
+their layouts, the pads as schematic), and signoff/margins.toml and characterise/crossings_margins.toml run the
 operating-point bench and the filter's headroom on the schematic. margins.toml holds ss_cold_rc_typical and
 ss_hot_rc_low among its own corners in CI, because rows missed there once (doc/design_review.rst, case X1).
 Where a row appears in both, the extracted figure is shown. This file is written by tools/crossings_table.py
