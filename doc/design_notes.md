@@ -44,7 +44,46 @@ a 10/25 nfet width). The boost nfet is now w=9.88.
 A reference nfet pair at L 1 was tried for supply rejection and rejected: the spread of gm x R over the
 corners grew from 1% to 8.5%.
 
+## Second stage: low-range linearity and drain stress
+
+**The low range expanded 2.4 dB before it compressed (compression bench, tt, schematic).** Near weak
+inversion (gm/ID 15) M3's cubic term expands the gain, and in the low range the shunt takes away the output
+swing whose compression offset it in the high range. M3's source now carries three tank units in parallel
+(62 ohm) in the low range, shorted by an nfet switch in the high range, so the high range and its noise are
+untouched. Three attempts on a scratch copy of the compression deck (tt, schematic), each with the
+expansion at about 0.03 dB or less: two units of degeneration with one shunt unit gave a 17.8 dB step, three
+units with one shunt unit 15.7 dB, and three units with the shunt as two units in series and a 500 um
+switch 12.7 dB. The last was built. The low range is now mildly compressive, -0.8 dB at -22 dBm, and its
+transistor two-tone intercept at -45 dBm a tone moved from -23.6 to -20.4 dBm (two_tone bench, tt,
+schematic).
+
+**The smaller shunt switch moved tank 2 up (ac bench, schematic).** With R_sh at 372 ohm instead of 93 ohm,
+the shunt pfet shrank from 1500 to 500 um, and its drain capacitance no longer loads tank 2 through the
+shunt in the high range: flat_hi rose from 3.22 to 3.45 dB at tt and from 3.44 to 3.68 dB at ff_hot. C2's
+trim went from 27.8 to 34 um, and to 36 um once the cascode below was in.
+
+**M3's drain-source voltage passed the 1.8 V devices' 1.95 V in the linear range (absmax bench, tt,
+schematic).** Tank 2 sits at vdd through L2 and swings above it, so M3 alone saw 1.96 V with a -44 dBm
+burst in the high range and 2.3 V at the high range's 1 dB compression point. M4, a cascode with its gate at
+vdd, now takes the swing: no transistor passes 1.95 V up to -14 dBm at tt, where M4's own drain-source
+reaches 1.90 V. The cascode costs 0.36 dB of high-range gain and 0.06 dB of noise figure at ss_hot
+(schematic).
+
+**The expansion bench took 167 s a corner (okatank.toml, extracted channel).** It spent 30 us on a supply
+ramp before 0.6 us of tone. It now starts from the settled operating point, since the start-up benches
+prove the bias's start, with the dead-bias check of the ac bench: 54 s of transient at tt. A relative
+tolerance of 1e-3 in place of 1e-4 read the small-signal gain 2 dB low, and 3e-4 still 0.08 dB low, so the
+bench keeps 1e-4.
+
 ## Filter and buffer
+
+**Filter headroom 0.265 V at ss_cold against the project's 0.25 V (sk_loop, extracted core).** The
+filter's output sits near the replica's source, vdd less the replica current times its resistor. A replica
+resistor of 15.6 kohm in place of 14 kohm gained only 15 mV at ss_cold (sk_loop, margins.toml,
+schematic), because the replica's current is set by its own 12 kohm sink, (vdd - Vsg) / (Rx + 12 kohm), and
+falls as Rx rises. 21 kohm gives 0.306 V at ss_cold (okatank.toml, extracted channel), 41 mV more, and the
+buffer's sink keeps 0.21 V of Vds - Vdsat at the slow, hot corner with low resistors (op bench, margins.toml,
+schematic).
 
 **Filter bias from a fixed divider.** In the first loop bench vbs came from a divider of vdd. At ss_cold it
 left the filter's current source in triode (0.14 V) and overstated the margin (8.9 dB against 6.2 dB),
@@ -92,6 +131,16 @@ it, so the high-range figures were gone once the low-range sweep ran. They are k
 
 **noise bench with .save produced no noise data.** A .save line limits the noise analysis too. The noise
 bench saves everything (one frequency point).
+
+**A cubic stand-in read no third-order term (tests/cases/cubic_gain.spice).** ngspice evaluates x^3 of a
+negative x as |x|^3 in a behavioural source, an even term with no fundamental. The stand-in writes the cube
+as a product.
+
+**The absolute-maximum bench's first runs failed (characterise/absmax.spice, tt, schematic).** Saving every
+node on reltol 1e-4 wrote a 727 MB raw file; the bench runs on the default tolerances, since it reads peaks,
+not small products. The burst level's pow() overflowed during the range pin's dc sweep, where the burst index
+came from a meaningless time, so the index is clamped. The dc sweep ran at 0 V of supply, since a pwl
+source's dc value is its value at time zero; the supply gets its own dc value before the sweep.
 
 ## Current budget and matching
 
@@ -262,6 +311,32 @@ and 88 fF from the kit's zero-bias cj and cjsw on wells estimated larger. The ki
 sizes (51 and 52 fF) added to the extracted buffer move buf_gain_db from -0.355 to -0.358 dB (buf bench,
 tt, scratch deck), so the extracted figures stand. The extraction brings no pw2dn diode.
 
+**M1's current fell 5.3% with the rails' resistance extracted (make rail: core and ac benches, tt and
+ss_hot, core extracted with "rc" against "c").** M1's source fingers sat 2.4 to 11.3 mV above the s pin
+at tt, because its 4 mA collected on one metal 2 track along the input row to a pin at one end, and the
+vb1 reference's tap sat 2.8 to 4.6 mV up on the input stage's vss rail, which also carried stage 2's
+current to the pin. The high-range gain fell 2.5 dB (1.6 dB in stage 1, 1.2 dB in stage 2, whose signal
+loop held about 300 um of 5 um metal 1 rail), and flat_hi at ss_hot rose to 4.17 dB. The source track is now
+strapped to the Cgs array's metal 3 sheet along the row, the input loop's plates are joined on metal 5, and
+stage 2 returns to the vss pin on its own metal 3 path, clear of the input stage's rail. M1's current with
+"rc" is now 2.2% under the "c" run at tt and 1.7% at ss_hot, the gain 0.23 and 0.25 dB, and flat_hi at
+ss_hot 3.74 dB on "rc". The 2.2% at tt is a little over the 2% aimed at. In the "rc" netlist at tt the mirror
+ratio is 1.4% better than with "c", and the reference current is 3.6% low: shorting only the two extracted
+contact resistors at the ends of the bias resistor rs (62.5 and 12.1 ohm) raises M1's current from 3.883 to
+4.042 mA. The kit's res_high_po model already holds its heads' resistance, so the "rc" extraction most
+likely counts them twice; that reading of the model was not checked further. Shorting every wire under
+10 ohm in a copy of the "rc" netlist leaves the core's gain unchanged, so the remaining 0.23 dB is the
+devices' contact resistance.
+
+**S11 on the two netlists (ac bench, okatank.toml and true.toml, five corners).** Without the MIMs'
+double-counted overlap the gate-source capacitance is 0.875 pF lower, so the loop's centre and Re Zin rise:
+with Lg 165 nH and Ls 22 nH the worst S11 was -9.00 dB on Magic's netlist (ss_hot) and -8.64 dB on the
+corrected one (ff_cold). A grid of the board's Lg from 162 to 175 nH and Ls from 21 to 24 nH found that
+raising Lg or lowering Ls costs the slow corners on Magic's netlist, and that the better of the two worst
+figures stays near -8.9 dB: Lg 167, Ls 22 gave -8.77 and -8.78 dB; Lg 168, Ls 23 gave -8.91 and
+-8.73 dB; Lg 169, Ls 23.5 and Lg 170, Ls 24 gave the same within 0.01 dB. The board takes Lg 168 nH and Ls
+23 nH. The aim of -9 dB on both netlists is not reached with the board's parts alone.
+
 ## Model
 
 **The block decks read 1.7 mA of core current and stopped (model/decks, tt).** The decks hold the tank
@@ -303,6 +378,13 @@ step. It is not built in this release, and the row stays unmet in signoff/pendin
 gain from the available port voltage to tank 1 at 80 MHz (model, tt), so at the intercept each tone is
 0.50 V at tank 1, and tank 1 reaches M3's gate through Cc. Design review case 9 showed by hand that -5 dBm
 needs about 1.4 V peak there, against 0.2 V of linear swing. The row stays unmet in signoff/pending.
+
+**The model's low range used the high range's stage 2 (model bench, tt).** Its low-range chain took
+stage 2's transconductance from a deck driven in the high range, and its two-tone record took stage 2's
+curve from the same range, which no longer holds once stage 2 is degenerated in the low range alone. The
+stages deck now drives tank 1 in each range and the sweeps deck swings stage 2 in the low range: the
+model's low-range peak is within 0.11 dB of the transistors' and its intercept is -19.1 dBm at tt, against
+-20.4 dBm from the transistor two-tone at -45 dBm a tone (schematic).
 
 ## Characterisation
 
