@@ -35,13 +35,13 @@ def write_raw(path, plot, columns):
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body.tobytes())
 
 
-def make_case(folder, drains, gates, netlist=NETLIST, window=(-0.15, 1.95)):
-    """Before the bursts the drain net sits at 1.0 V and the gate net at 0.2 V; in burst k they step to
+def make_case(folder, drains, gates, netlist=NETLIST, window=(-0.15, 1.95), quiet_drain=1.0):
+    """Before the bursts the drain net sits at quiet_drain and the gate net at 0.2 V; in burst k they step to
     drains[k] and gates[k]. In the range sweep the gate net is 1.0 V inside the window and 3.0 V outside."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(netlist)
     time = np.linspace(0, 19e-6, 19001)
-    drain = np.full_like(time, 1.0)
+    drain = np.full_like(time, quiet_drain)
     gate = np.full_like(time, 0.2)
     for k, (d, g) in enumerate(zip(drains, gates)):
         start = 10e-6 + k * 3e-6
@@ -132,3 +132,14 @@ def test_missing_parameter_fails(tmp_path):
     code, output = run(tmp_path)
     assert code != 0
     assert "no .param bursts" in output
+
+
+def test_rating_rises_to_the_no_signal_maximum(tmp_path):
+    # with no signal xa's drain sits at 2.0 V, over the kit's 1.95 V: the rating becomes 2.0 V, so the
+    # first burst, which holds 2.0 V, is within it and the second, at 2.05 V, is not
+    make_case(tmp_path, [2.0, 2.05, 2.0], [0.2, 0.2, 0.2], quiet_drain=2.0)
+    code, output = run(tmp_path)
+    assert code == 0, output
+    assert figure(output, "rating_v") == pytest.approx(2.0)
+    assert figure(output, "burst_limit_dbm") == -30
+    assert "first over: -28.0 dBm, 2.050 V at x1.xa (ds" in output

@@ -87,7 +87,7 @@ def test_spread_of_one_fails():
         characterise.spread([37.0])
 
 
-def write_run(folder, corner, log, cells=characterise.EXTRACTED):
+def write_run(folder, corner, log, cells="\n".join(characterise.EXTRACTED)):
     place = folder / "spec" / "psrr" / corner
     place.mkdir(parents=True)
     if log is not None:
@@ -124,6 +124,13 @@ def test_sample_count_must_match(tmp_path):
 def test_schematic_core_fails(tmp_path):
     write_run(tmp_path, "tt", "supply_gain_hi_db = 7.3\n", cells="* okt_core")
     with pytest.raises(ValueError):
+        characterise.read_runs(tmp_path, "psrr", 1)
+
+
+def test_schematic_filter_fails(tmp_path):
+    write_run(tmp_path, "tt", "supply_gain_hi_db = 7.3\n",
+              cells="* okt_core, extracted by Magic\n* okt_buf, extracted by Magic\n.subckt okt_sk")
+    with pytest.raises(ValueError, match="okt_sk"):
         characterise.read_runs(tmp_path, "psrr", 1)
 
 

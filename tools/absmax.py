@@ -174,9 +174,10 @@ def main(folder):
     settings = parameters(top, ("vdd", "t_first", "t_burst", "t_period", "t_edge", "p_first", "p_step", "bursts"))
 
     time = np.real(bursts["time"])
-    rating = max(RATING_V, settings["vdd"])
     quiet = (time > settings["t_first"] - 1e-6) & (time < settings["t_first"])
     static, where = worst(devices, bursts, quiet)
+    # where the supply itself puts more than the kit's figure across a device, the signal may add nothing
+    rating = max(RATING_V, static)
     print(f"rating_v = {rating:.3f}")
     print(f"static_max_v = {static:.4f}")
     print(f"static device {where}")

@@ -16,8 +16,8 @@ CONFIG = "characterise/okatank.toml"
 OUT = pathlib.Path("build/characterise")
 DOC = ROOT / "doc" / "characterisation.md"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
-NETLIST = "extracted core, filter, buffer and pads schematic"
-EXTRACTED = "* okt_core, extracted by Magic"
+NETLIST = "core, filter and buffer extracted, pads schematic"
+EXTRACTED = tuple(f"* {cell}, extracted by Magic" for cell in ("okt_core", "okt_sk", "okt_buf"))
 WORKERS = 3
 SAMPLES = 30
 SEED = 0
@@ -78,8 +78,20 @@ Input power is the available power of the source, (EMF / 2)^2 / (2 x 50 ohm). Th
 an 80 MHz tone by 1 dB every 200 ns from -50 dBm, up to -26 dBm in the high range and -14 dBm in the low
 range. Each level is reached by a 25 ns ramp in dB, and its gain is read over the last 100 ns (8 periods)
 under a Hann window. The high range is swept first, then the range pin falls and the low range is swept
-1 us later. The 1 dB point is interpolated between levels against the gain of the -50 dBm level. The low
-range expands before it compresses, so its 1 dB point lies past the gain's peak.
+1 us later. The 1 dB point is interpolated between levels against the gain of the -50 dBm level.
+
+The two-tone bench runs the low range with tones at 79 and 81 MHz of equal available power, four levels
+5 dB apart from -50 dBm a tone, each held 2.5 us. Over each level's last 2 us, under a Hann window, it reads
+the tones and the third-order products at 77 and 83 MHz, and gives the input intercept of that level as the
+input power a tone plus half the products' distance under the tones. The step is held to 50 ps.
+
+The absolute-maximum bench runs 1 us bursts at 80 MHz in the high range, from -36 dBm available up by 2 dB
+every 3 us, then sweeps the range pin from -1 to 2.98 V through its pad at the operating point. A post
+script (tools/absmax.py) reads the simulated netlist and gives each transistor's largest drain-source,
+gate-source and gate-drain voltage. The rating is the 1.95 V to which the kit states its 1.8 V transistors'
+models valid, or the largest voltage that the supply alone puts across a transistor where that is higher:
+at 1.98 V the switches and inverters across the supply see the supply itself, and a burst may add nothing. The burst limit is the highest burst whose peak stays within the rating, and the
+range pin's window is the span about vdd within which every transistor does.
 
 The supply gain is the 80 MHz gain from an AC source in series with the supply to the output, taken at the
 operating point with the port terminated in 50 ohm. A positive figure means that supply ripple at 80 MHz
@@ -143,15 +155,17 @@ def spread(values):
 
 def read_runs(folder, bench, count):
     """The run logs of one signoff sim call, each with its post script's output where it has one; each
-    must exist, and its core must be the extracted one."""
+    must exist, and its drawn blocks must be the extracted ones."""
     runs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if len(runs) != count:
         raise ValueError(f"{folder}: {len(runs)} run logs of {bench}, expected {count}")
     texts = []
     for log in runs:
         cells = log.with_name("cells.spice")
-        if not cells.is_file() or EXTRACTED not in cells.read_text():
-            raise ValueError(f"{log.parent}: the core was not simulated from its extracted layout")
+        text = cells.read_text() if cells.is_file() else ""
+        missing = [header for header in EXTRACTED if header not in text]
+        if missing:
+            raise ValueError(f"{log.parent}: not simulated from the extracted layouts ({', '.join(missing)} missing)")
         post = log.with_name("post.log")
         texts.append(log.read_text(errors="replace") + (post.read_text(errors="replace") if post.is_file() else ""))
     return texts
