@@ -205,3 +205,93 @@ okatank.toml use the core extracted from its layout, with the filter, buffer and
      - The filter is a biquad with the feedthrough zeros of its capacitors and the follower's gate.
      - okatank.toml row model_agree (model bench, every corner, extracted core); the planted fault
        buffer_sink_tenth, caught by flat_hi, moves the model's peak gain by 1.56 dB at tt
+
+Review of the drawn core and the model
+--------------------------------------
+
+Held on the landing that drew okt_core and built the model, by a clean-clone CI run, the project's benches
+at crossings that no configuration holds, a transistor two-tone and pulse-echo run against the model's
+records, and a reading of the netlists, the layout scripts and the extracted core. The figures below are
+from `signoff run` on the configuration named, with the core, the filter and the buffer extracted from
+their layouts and the pads schematic, unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - Magic counts every MIM's metal4-to-metal3 overlap on top of the capacitor's model: 79 fF on a
+       30 x 30 um unit, 0.875 pF from M1's gate to its source. With it taken out, worst S11 was -8.49 dB at
+       ff_cold against -9.35 dB shown.
+     - serious
+     - tools/true_netlist.py writes each drawn block's netlist with the overlap taken out under every MIM
+       (`make true`), and signoff/true.toml signs off on them through `extracted`. The board's Lg and Ls
+       were re-centred on both netlists (168 and 23 nH): worst S11 -8.91 dB on Magic's netlist (ss_hot) and
+       -8.73 dB on the corrected one (ff_cold), 0.18 dB apart. The aim of -9 dB on both is not reached with
+       the board's parts alone (design notes, "S11 on the two netlists").
+     - true.toml, the specification's extracted rows at every corner; okatank.toml on Magic's netlists;
+       tests/test_true_netlist.py on a drawn unit and typed netlists
+   * - 21
+     - The low range expands 2.35 dB at tt and 2.79 dB at ss_cold before it compresses, because M3's
+       expansive cubic term stands alone once the shunt lowers the followers' swing.
+     - moderate
+     - M3's source carries three tank units (62 ohm) in the low range, shorted by an nfet switch in the
+       high range, and the shunt is two units in series. The low range is now compressive at every corner:
+       expansion_lo -0.29 dB at worst (ss_cold), nf_hi 3.83 dB at ss_hot. The model takes stage 2 from the
+       low range for the low range.
+     - okatank.toml, the project's row expansion_lo (expansion bench, at most 1 dB, every corner); the
+       planted fault gain_m3_quarter_fingers; the two-tone bench of the characterisation beside the model's
+       iip3_lo
+   * - 22
+     - The filter's current source keeps 0.265 V of headroom at ss_cold against the project's 0.25 V, and
+       misses by under 1 mV at a crossing that no configuration holds.
+     - moderate
+     - The replica resistor went from 14 to 21 kohm: 0.306 V at ss_cold, 41 mV more, and 0.298 V at ss_cold
+       with typical passives.
+     - sk_headroom in okatank.toml and margins.toml at every corner and at two crossings
+   * - 23
+     - Rail resistance was never extracted. Run with "rc" (make rail, tt and ss_hot), M1's current fell
+       5.3% and the high-range gain 2.5 dB, and flat_hi reached 4.17 dB at ss_hot. M1's source track, not
+       the reference's tap, carried most of it: its fingers sat up to 10 mV above the s pin.
+     - serious
+     - M1's source track is strapped to the Cgs array's metal 3 sheet along the row, the input loop's plates
+       are joined on metal 5, and stage 2 returns to the vss pin on its own metal 3 path, clear of the input
+       stage's rail and the reference's tap. M1's current with "rc" is 2.2% (tt) and 1.7% (ss_hot) under the
+       capacitance-only run, the gain 0.23 and 0.25 dB. The rest of the 2.2% comes from two contact
+       resistors at the bias resistor's ends that the "rc" extraction most likely counts on top of the
+       model's own heads.
+     - `make rail` (characterise/rail.toml, outside CI), recorded in the design notes; the rows at every
+       corner on the capacitance-only extraction
+   * - 24
+     - The range pin left open settles in the high range, and its first inverter draws 26 uA at tt (49 uA at
+       ff_cold).
+     - minor
+     - A weak pfet pull-up in okt_pad_range: an open pin selects the high range and draws nothing more
+       (under 0.01 uA at every corner).
+     - okatank.toml, the project's rows range_open_current (at most 1 uA) and range_open_high (at most
+       0.1 dB from the high range's gain), range_open bench at every corner
+   * - A1
+     - Tank 2 sits at vdd and swings above it, so M3's drain-source voltage passed the kit's 1.95 V for its
+       1.8 V transistors with a -44 dBm burst in the high range, inside the linear range (absmax bench, tt,
+       schematic).
+     - serious
+     - A cascode M4 with its gate at vdd takes tank 2's swing, for 0.36 dB of gain and 0.06 dB of noise
+       figure at ss_hot (schematic). The datasheet's absolute-maximum table gives the burst limit.
+     - the absmax bench of the characterisation at every corner (doc/characterisation.md)
+   * - A2
+     - Once the filter and the buffer were drawn, two planted faults no longer reached the simulation: they
+       patched schematics that the extracted netlists replace.
+     - moderate
+     - buffer_sink_tenth now patches the buffer's layout script, and sk_capacitors_swapped the filter's
+       schematic and layout script alike, each with `make layout` as its build.
+     - okatank.toml, faults sk_capacitors_swapped (sk_corner) and buffer_sink_tenth (flat_hi)
+   * - A3
+     - The drawn filter's corner fell from 128.1 to 120.8 MHz at tt with its extracted capacitance.
+     - minor
+     - The filter's arms went from 1.34 to 1.22 kohm: 129.6 MHz at tt.
+     - okatank.toml, the project's row sk_corner; sk.toml's loop margin on the drawn filter alone
