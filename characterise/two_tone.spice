@@ -2,13 +2,13 @@ okatank two_tone: low range, tones at 79 and 81 MHz stepped in level, third-orde
 .include ip/okatank.spice
 .include bench/board.spice
 
-* available power a tone at the port: four levels 5 dB apart, each held 2.5 us and reached over 50 ns
-.param t_first=30u t_hold=2.5u t_edge=50n p_first=-50 p_step=5 levels=4
+* available power a tone at the port: four levels 5 dB apart, each held 1.25 us and reached over 50 ns
+.param t_first=0.1u t_hold=1.25u t_edge=50n p_first=-50 p_step=5 levels=4
 .func step_of(t) {max(0, min(levels - 1, floor((t - t_first)/t_hold)))}
 .func amplitude(t) {u(t - t_first)*min(1, (t - t_first)/t_edge)*sqrt(0.1)*pow(10, (p_first + p_step*step_of(t))/20)}
 
-* supply ramp; the range pin low from the start through the pad driver's resistance
-vsup vdd 0 pwl(0 0 10u {vdd})
+* supply; the range pin low through the pad driver's resistance
+vsup vdd 0 {vdd}
 vrange rangedrv 0 dc 0
 rrange rangedrv range 1k
 
@@ -25,33 +25,27 @@ cadc out 0 2p
 
 .control
 set num_threads=1
-* the third-order products sit 60 dB under the tones at the lowest level: the step is held to 50 ps
 option trtol=1 reltol=1e-4
-tran 10n 40u 0 50p
 
-* bias settled before the tones
-let isup = -i(vsup)
-meas tran i_early avg isup from=29.0u to=29.5u
-meas tran i_late avg isup from=29.5u to=30.0u
-let i_core = i_late*1e3
-let drift = abs(i_late - i_early)/i_late
+* the transient starts from the settled operating point, since the start-up benches prove the bias's
+* start; a dead bias still passes a small signal, so below 3.4 mA the run is void
+op
+let i_core = -i(vsup)*1e3
 echo "i_core_ma = $&i_core"
-if drift > 0.005
-  echo "error: supply current still moving before the tones ($&drift); no figures"
-  quit 1
-end
 if i_core < 3.4
   echo "error: core current $&i_core mA, bias not running; no figures"
   quit 1
 end
+* the third-order products sit 60 dB under the tones at the lowest level: the step is held to 0.1 ns
+tran 10n 5.1u 0 0.1n
 
-* each level's last 2 us (a whole number of periods of every tone) under a hann window: the output's
+* each level's last 1 us (a whole number of periods of every tone) under a hann window: the output's
 * tones and products against the available port voltage of one tone, the source's 79 MHz tone
 let k = 0
 while k < 4
-  let t_to = 30u + (k + 1)*2.5u
-  let t_from = t_to - 2u
-  let weight = 1 - cos(2*pi*(time - t_from)/2u)
+  let t_to = 0.1u + (k + 1)*1.25u
+  let t_from = t_to - 1u
+  let weight = 1 - cos(2*pi*(time - t_from)/1u)
   let f79 = 79e6
   let f81 = 81e6
   let f77 = 77e6
@@ -79,7 +73,7 @@ while k < 4
   meas tran b83 integ out_s from=$&t_from to=$&t_to
   let tone = (sqrt(a79^2 + b79^2) + sqrt(a81^2 + b81^2))/2
   let product = (sqrt(a77^2 + b77^2) + sqrt(a83^2 + b83^2))/2
-  let p_in = 10*log10((available/1u)^2/(2*50)/1m)
+  let p_in = 10*log10((available/0.5u)^2/(2*50)/1m)
   let gain = 20*log10(tone/available)
   let below = 20*log10(tone/product)
   let iip3 = p_in + below/2

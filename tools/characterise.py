@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Runs the benches of characterise/okatank.toml at every corner and writes doc/characterisation.md."""
 
+import argparse
 import dataclasses
 import math
 import pathlib
@@ -72,7 +73,7 @@ These figures characterise the receive preamplifier beyond the specification's r
 outside CI on the {netlist}, with the 50 ohm port, the board parts of the sign-off benches and the 2 pF ADC
 load, at the five corners of the specification. Each corner is one `signoff sim` run of
 characterise/okatank.toml, and each figure is shown at tt and at its worst corner. The transient benches
-start from a 10 us supply ramp and feed the port through 50 ohm.
+feed the port through 50 ohm; all but the two-tone bench start from a 10 us supply ramp.
 
 Input power is the available power of the source, (EMF / 2)^2 / (2 x 50 ohm). The compression bench steps
 an 80 MHz tone by 1 dB every 200 ns from -50 dBm, up to -26 dBm in the high range and -14 dBm in the low
@@ -81,9 +82,10 @@ under a Hann window. The high range is swept first, then the range pin falls and
 1 us later. The 1 dB point is interpolated between levels against the gain of the -50 dBm level.
 
 The two-tone bench runs the low range with tones at 79 and 81 MHz of equal available power, four levels
-5 dB apart from -50 dBm a tone, each held 2.5 us. Over each level's last 2 us, under a Hann window, it reads
-the tones and the third-order products at 77 and 83 MHz, and gives the input intercept of that level as the
-input power a tone plus half the products' distance under the tones. The step is held to 50 ps.
+5 dB apart from -50 dBm a tone, each held 1.25 us, from the settled operating point. Over each level's last
+1 us, under a Hann window, it reads the tones and the third-order products at 77 and 83 MHz, and gives the
+input intercept of that level as the input power a tone plus half the products' distance under the tones.
+The step is held to 0.1 ns.
 
 The absolute-maximum bench runs 1 us bursts at 80 MHz in the high range, from -36 dBm available up by 2 dB
 every 3 us, then sweeps the range pin from -1 to 2.98 V through its pad at the operating point. A post
@@ -240,6 +242,9 @@ def document(results, samples):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=WORKERS, help="signoff runs at once")
+    workers = parser.parse_args().workers
     start = time.monotonic()
     names = {}
     for figure in FIGURES:
@@ -248,11 +253,11 @@ def main():
     # mismatch takes every worker, then one corner a worker
     try:
         samples = [figures(text, [figure.name for figure in SPREAD])
-                   for text in simulate("mismatch", "tt", SAMPLES, WORKERS)]
+                   for text in simulate("mismatch", "tt", SAMPLES, workers)]
     except (RuntimeError, ValueError) as error:
         samples = error
     jobs = [(bench, corner) for bench in LONG_FIRST for corner in CORNERS]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         done = dict(zip(jobs, pool.map(lambda job: collect(*job, names[job[0]]), jobs)))
     results = {bench: {corner: done[bench, corner] for corner in CORNERS} for bench in LONG_FIRST}
 
