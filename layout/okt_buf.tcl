@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 file delete -force okt_buf.mag
@@ -41,18 +42,6 @@ set ring_right [expr {$follower_x + 8.335}]
 set ring_bottom 21.2
 set ring_top 31.2
 set ring 1.55
-
-proc draw {layer left bottom right top} {
-    box [format %.3f $left] [format %.3f $bottom] [format %.3f $right] [format %.3f $top]
-    paint $layer
-}
-
-# via1 with its metal stretched along y for the end enclosure
-proc via {left bottom right top} {
-    draw metal1 $left [expr {$bottom - 0.05}] $right [expr {$top + 0.05}]
-    draw metal2 $left [expr {$bottom - 0.05}] $right [expr {$top + 0.05}]
-    draw via1 $left $bottom $right $top
-}
 
 # a generated device with its outline's lower left corner at x y
 proc place {name type x y args} {
@@ -162,21 +151,14 @@ draw via2 6.6 0.2 7.4 0.8
 draw via1 6.6 1.0 7.4 1.7
 
 # ports in schematic order
-foreach {name layer left bottom right top} [list \
+ports [list \
         in metal2 0 [expr {$in_y - 0.6}] 1.0 [expr {$in_y + 0.6}] \
         out metal2 [expr {$width - 1.0}] $out_bottom $width $out_top \
         vb metal2 [expr {$vb_x - 1.0}] 0 [expr {$vb_x + 1.0}] 2.0 \
         vdd metal1 0 [expr {$height - $rail}] $width $height \
-        vss metal1 0 0 $width $rail] {
-    box $left $bottom $right $top
-    label $name center $layer
-    port make
-}
+        vss metal1 0 0 $width $rail]
 
-# outline for placement
-select top cell
-property FIXED_BBOX "0 0 $width $height"
-select clear
+outline $width $height
 puts "okt_buf size [format %.2f $width] x [format %.2f $height]"
 box 0 0 0 0
 writeall force

@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 file delete -force okt_gain.mag
@@ -33,18 +34,6 @@ set width 102.2
 set trim_room 36
 set height 68.0
 set rail 5.0
-
-proc draw {layer left bottom right top} {
-    box [format %.3f $left] [format %.3f $bottom] [format %.3f $right] [format %.3f $top]
-    paint $layer
-}
-
-# via1 with its metal stretched along y for the end enclosure
-proc via {left bottom right top} {
-    draw metal1 $left [expr {$bottom - 0.05}] $right [expr {$top + 0.05}]
-    draw metal2 $left [expr {$bottom - 0.05}] $right [expr {$top + 0.05}]
-    draw via1 $left $bottom $right $top
-}
 
 # via1 to via3 stacked on one area, metals 0.1 around the cuts
 proc stack {from to left bottom right top} {
@@ -420,22 +409,15 @@ draw via1 100.9 19.3 101.8 20.7
 draw nwell [expr {$shunt_right}] [expr {$shunt_bottom - 0.265}] [expr {$p1 + 0.1}] [expr {$shunt_bottom + 6.925}]
 
 # ports in schematic order
-foreach {name layer left bottom right top} [list \
+ports [list \
         t1 metal2 0 24.0 1.4 26.0 \
         t2 metal2 [expr {$width - 1.4}] 7.0 $width 9.0 \
         range metal2 [expr {$width - 1.4}] 19.0 $width 21.0 \
         vb metal2 0.3 0 2.3 2.0 \
         vdd metal1 0 [expr {$height - $rail}] $width $height \
-        vss metal1 0 0 $width $rail] {
-    box $left $bottom $right $top
-    label $name center $layer
-    port make
-}
+        vss metal1 0 0 $width $rail]
 
-# outline for placement
-select top cell
-property FIXED_BBOX "0 0 $width $height"
-select clear
+outline $width $height
 box 0 0 0 0
 writeall force
 quit -noprompt

@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set root [pwd]
 file mkdir build/layout
 cd build/layout
@@ -37,31 +38,11 @@ set c_x 81.5
 set c_y 6.3
 set row_pitch 6.31
 
-proc snapped {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
-    paint $layer
-}
-
-# a cut with both metals grown round it
-proc cut {type lower upper x1 y1 x2 y2 {grow 0.06}} {
-    rect $lower [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    rect $upper [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    rect $type $x1 $y1 $x2 $y2
-}
-
 # generated device with the lower left of its bounding box at x y
 proc place {name type x y args} {
     box 0 0 0 0
     magic::gencell sky130::$type $name {*}$args
-    select cell $name
-    move to [snapped $x]um [snapped $y]um
-    select cell $name
-    set b [box values]
-    select clear
-    return [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
-                 [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
+    return [move_cell $name $x $y]
 }
 
 # mim unit: lower left of its metal 3 plate at x y
