@@ -295,3 +295,13 @@ their layouts and the pads schematic, unless a case says otherwise.
      - minor
      - The filter's arms went from 1.34 to 1.22 kohm: 129.6 MHz at tt.
      - okatank.toml, the project's row sk_corner; sk.toml's loop margin on the drawn filter alone
+   * - X3
+     - `make crossings` reported FAIL on its own, on its model_agree item.
+     - minor
+     - Not reproduced: the configuration includes okatank.toml and its model bench, and on the drawn channel
+       the bench ran at every crossing, model_agree 0.006 to 0.071 dB. The earlier failure's cause was not
+       found. The crossings configurations moved from
+       signoff/ to characterise/, so that every configuration in signoff/ is one that CI runs. Rerun once on
+       the drawn channel: SIGNOFF PASS, every row at the four crossings (doc/crossings.md).
+     - `make crossings` (characterise/crossings.toml and crossings_margins.toml, with margins.toml), outside
+       CI
