@@ -3,9 +3,10 @@
 okatank is one receive channel for a handheld ultrasound imager: a 1.8 V SKY130 preamplifier for an 80 MHz
 transducer, from a 50 ohm port to a 2 pF ADC input. The input stage is an inductively degenerated
 common-source cascode matched to 50 ohm by off-chip gate and source inductors and an on-chip MIM
-gate-source capacitor, loaded by an RLC tank. A tank-loaded common-source second stage follows, and a range
-pin switches a res_high_po shunt across its tank for about 12 dB less gain. A source-follower Sallen-Key
-low-pass near 130 MHz and a source-follower buffer drive the load. There is no global feedback. A
+gate-source capacitor, loaded by an RLC tank. A tank-loaded common-source second stage, cascoded, follows. A range pin switches a
+res_high_po shunt across its tank and source degeneration under it, for about 12 dB less gain and a low range
+that compresses without first expanding. A source-follower Sallen-Key low-pass near 130 MHz and a
+source-follower buffer drive the load. There is no global feedback. A
 constant-gm beta multiplier with start-up biases every stage. The technique follows "Development of
 Integrated Preamplifier for High-Frequency Ultrasonic Transducers and Low-Power Handheld Receiver" (IEEE
 Transactions on Ultrasonics, Ferroelectrics and Frequency Control, 2011), sections II.A to II.C.
@@ -17,15 +18,15 @@ Transactions on Ultrasonics, Ferroelectrics and Frequency Control, 2011), sectio
  50 ohm port ─ Cdc ─ Lg ─┤in├─ M1/M2 cascode ──┤t1├─ L1 ─ vdd        tank 1 (R1, C1 on chip)
                          │    Cgs_add, vb1 ref
                          └┤s├─ Ls ─ gnd
-                              M3 (via Cc) ─────┤t2├─ L2 ─ vdd        tank 2 (R2, C2 on chip)
- range ─┤range├─ inverters ─ MP + R_sh across tank 2
-                              Cc2 ─ okt_sk (pfet follower Sallen-Key, 130 MHz)
+                              M3 + M4 cascode (via Cc) ┤t2├─ L2 ─ vdd   tank 2 (R2, C2 on chip)
+ range ─┤range├─ inverters ─ MP + R_sh across tank 2, M3's degeneration switched in
+                              okt_sk: Cc2, pfet follower Sallen-Key, 130 MHz
                                   ─ okt_buf (nfet follower) ─┤out├─ 2 pF ADC
                               okt_bias: beta multiplier, start-up, supply detector, vb1 vb2 vbs vbb vbp
 ```
 
-okt_core (input stage okt_lna, second stage okt_gain with the range switch, bias okt_bias) is drawn and
-extracted. The filter okt_sk, the buffer okt_buf and the pads okt_pad and okt_pad_range are schematic.
+okt_core (input stage okt_lna, second stage okt_gain with the range switch, bias okt_bias), the filter okt_sk
+and the buffer okt_buf are drawn and extracted. The pads okt_pad and okt_pad_range are schematic.
 
 ## Pins
 
@@ -34,9 +35,9 @@ extracted. The filter okt_sk, the buffer okt_buf and the pads okt_pad and okt_pa
 | in | input | gate inductor Lg, then the 1 nF DC block and the 50 ohm port | M1's gate through its pad; biased on chip through 10 kohm |
 | s | analog | source inductor Ls to ground | M1's source through its pad |
 | t1 | analog | tank inductor L1 to vdd | M2's drain, tank 1 |
-| t2 | analog | tank inductor L2 to vdd | M3's drain, tank 2 |
+| t2 | analog | tank inductor L2 to vdd | M4's drain, tank 2 |
 | out | output | ADC input, 2 pF | buffer output, DC about 0.6 V at tt |
-| range | input | CMOS level | vdd: high range, 0: low range; through a protected pad |
+| range | input | CMOS level | vdd: high range, 0: low range, open: high range (weak pull-up); through a protected pad |
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | | |
 
@@ -48,56 +49,72 @@ extracted. The filter okt_sk, the buffer okt_buf and the pads okt_pad and okt_pa
 | temperature | -40 to 105 C |
 | source | 50 ohm transducer port (the transducer is a Butterworth-Van Dyke model, 79.2 MHz, 50% bandwidth) |
 | load | 2 pF |
-| board | Lg 165 nH, Ls 22 nH, L1 440 nH, L2 750 nH, each with Q = 30 at 80 MHz; DC block 1 nF |
+| board | Lg 168 nH, Ls 23 nH, L1 440 nH, L2 750 nH, each with Q = 30 at 80 MHz; DC block 1 nF |
 | corners | tt (1.8 V, 27 C); ss_cold and ss_hot (1.62 V, -40 and 105 C, high R and C); ff_hot and ff_cold (1.98 V, 105 and -40 C, low R and C) |
 
 ## Figures
 
-Every figure below comes from `.ci/run` on a clean clone (signoff run on signoff/okatank.toml, core.toml and
-margins.toml), at the five corners and with 30 fixed-seed mismatch samples where a row asks for them. The
-netlist column says what was simulated. "Extracted core" means okt_core from its layout with capacitance
-extracted, with the filter, the buffer and the pads as schematic (signoff labels such a row "on the
-schematic" because part of its netlist is). "Model" means the Python model of model/, with its parameters
-from block decks at the same corner on that same netlist.
+Every figure below comes from `.ci/run` on a clean clone: `signoff run` on the six configurations of
+signoff/, at the five corners and with 30 fixed-seed mismatch samples where a row asks for them. The netlist
+column says what was simulated. "Extracted" means okt_core, okt_sk and okt_buf from their layouts with
+capacitance extracted by `signoff` from Magic (okatank.toml), with the pads as schematic; signoff labels
+such a row "on the schematic" because part of its netlist is. "Corrected" means the same three blocks from
+the netlists of tools/true_netlist.py, Magic's with the MIMs' double-counted metal4-to-metal3 overlap taken
+out (true.toml). "Model" means the Python model of model/, with its parameters from block decks at the same
+corner on the extracted netlist.
 
 | row | bench | limit | typical (tt) | worst | worst at | netlist |
 |---|---|---|---|---|---|---|
-| gain_hi: high-range gain at 80 MHz | ac | at least 20 dB | 37.20 dB | 35.00 dB | ss_hot | extracted core |
-| gain_step: step between ranges at 80 MHz | ac | 10 to 14 dB | 12.39 dB | 12.08 dB | ss_hot | extracted core |
-| gain_step_mm: step, 30 mismatch samples | ac | 10 to 14 dB | | 12.29 to 12.52 dB | tt samples | extracted core |
-| flat_hi: high-range ripple, 60 to 100 MHz | ac | at most 4 dB | 2.80 dB | 3.37 dB | ss_hot | extracted core |
-| flat_lo: low-range ripple, 60 to 100 MHz | ac | at most 4 dB | 2.23 dB | 2.45 dB | ff_hot | extracted core |
-| nf_hi: high-range noise figure at 80 MHz | noise | at most 4 dB | 2.37 dB | 3.69 dB | ss_hot | extracted core |
-| s11_hi: worst S11, 70 to 90 MHz, high range | ac | at most -8 dB | -12.72 dB | -9.10 dB | ss_hot | extracted core |
-| s11_lo: worst S11, 70 to 90 MHz, low range | ac | at most -8 dB | -12.72 dB | -9.11 dB | ss_hot | extracted core |
-| power_hi: supply power, high range | power | at most 25 mW | 11.79 mW | | tt only | extracted core |
-| power_lo: supply power, low range | power | at most 25 mW | 11.79 mW | | tt only | extracted core |
-| function_tt: chain transient, 80 MHz burst | chain | at least 20 dB | 37.21 dB | | tt only | extracted core |
-| function: chain transient, every corner | chain | at least 20 dB | 37.21 dB | 35.03 dB | ss_hot | extracted core |
-| sk_stability: filter loop gain margin | sk_loop | at least 3 dB | 5.70 dB | 5.50 dB | ss_hot | extracted core |
-| startup: 10 us supply ramp to current within 2% | startup | at most 10 us | 2.88 us | 7.18 us | ss_cold | extracted core |
-| startup_slow: 60 us and 1 ms ramps | startup_ramp | at most 10 us | 0 us | 0 us | every corner | extracted core |
-| startup_dip: dips to 0 and 0.65 V for 2 and 20 us | startup_dip | at most 10 us | 2.72 us | 4.70 us | ss_hot, 20 us to 0 V | extracted core |
-| model_agree: model peak gain against transistors | model | at most 1 dB | 0.09 dB | 0.12 dB | ff_cold | model and extracted core |
-| iip3_lo: low-range IIP3, stretch | model | at least -5 dBm | -24.4 dBm, unmet | | tt only | model |
-| pe_bw_hi: pulse-echo -6 dB bandwidth, stretch | model | at least 45% | 44.2%, unmet | | tt only | model |
-| sk_headroom: filter current source headroom | sk_loop | at least 0.25 V | 0.43 V | 0.27 V | ss_cold | extracted core |
-| sk_corner: filter -3 dB frequency | sk_loop | 115 to 145 MHz | 129.5 MHz | | tt only | extracted core |
-| i_core: supply current, high range | power | at most 6.8 mA | 6.55 mA | | tt only | extracted core |
-| core_gain: port to tank 2, core alone (core.toml) | core | at least 20 dB | 38.83 dB | 37.64 dB | ss_hot | extracted core alone |
-| sat_margin: least Vds - Vdsat (margins.toml) | op | at least 0.1 V | 0.27 V | 0.14 V | ss at 1.62 V, -40 C, typical R and C | schematic |
-| i_core_mm: supply current, 30 samples (margins.toml) | op | 5.9 to 7.2 mA | 6.55 mA | 6.13 to 6.94 mA | tt samples | schematic |
+| gain_hi: high-range gain at 80 MHz | ac | at least 20 dB | 36.24 dB | 33.86 dB | ss_hot | extracted |
+| gain_hi | ac | at least 20 dB | 36.30 dB | 34.10 dB | ss_hot | corrected |
+| gain_step: step between ranges at 80 MHz | ac | 10 to 14 dB | 12.67 dB | 12.05 to 13.08 dB | ss_hot, ff_cold | extracted |
+| gain_step | ac | 10 to 14 dB | 12.69 dB | 12.12 to 13.07 dB | ss_hot, ff_cold | corrected |
+| gain_step_mm: step, 30 mismatch samples | ac | 10 to 14 dB | | 12.40 to 12.91 dB | tt samples | extracted |
+| gain_step_mm | ac | 10 to 14 dB | | 12.43 to 12.94 dB | tt samples | corrected |
+| flat_hi: high-range ripple, 60 to 100 MHz | ac | at most 4 dB | 2.68 dB | 3.76 dB | ss_hot | extracted |
+| flat_hi | ac | at most 4 dB | 2.95 dB | 3.33 dB | ss_hot | corrected |
+| flat_lo: low-range ripple, 60 to 100 MHz | ac | at most 4 dB | 2.27 dB | 2.54 dB | ff_hot | extracted |
+| flat_lo | ac | at most 4 dB | 2.47 dB | 2.72 dB | ff_hot | corrected |
+| nf_hi: high-range noise figure at 80 MHz | noise | at most 4 dB | 2.44 dB | 3.83 dB | ss_hot | extracted |
+| nf_hi | noise | at most 4 dB | 2.33 dB | 3.66 dB | ss_hot | corrected |
+| s11_hi: worst S11, 70 to 90 MHz, high range | ac | at most -8 dB | -13.38 dB | -8.91 dB | ss_hot | extracted |
+| s11_hi | ac | at most -8 dB | -12.24 dB | -8.73 dB | ff_cold | corrected |
+| s11_lo: worst S11, 70 to 90 MHz, low range | ac | at most -8 dB | -13.39 dB | -8.91 dB | ss_hot | extracted |
+| s11_lo | ac | at most -8 dB | -12.24 dB | -8.73 dB | ff_cold | corrected |
+| power_hi: supply power, high range | power | at most 25 mW | 11.49 mW | | tt only | extracted |
+| power_lo: supply power, low range | power | at most 25 mW | 10.96 mW | | tt only | extracted |
+| function_tt: chain transient, 80 MHz burst | chain | at least 20 dB | 36.28 dB | | tt only | extracted |
+| function: chain transient, every corner | chain | at least 20 dB | 36.28 dB | 33.90 dB | ss_hot | extracted |
+| sk_stability: filter loop gain margin | sk_loop | at least 3 dB | 6.01 dB | 5.74 dB | ss_hot | extracted |
+| startup: 10 us supply ramp to current within 2% | startup | at most 10 us | 2.90 us | 7.20 us | ss_cold | extracted |
+| startup_slow: 60 us and 1 ms ramps | startup_ramp | at most 10 us | 0 us | 0 us | every corner | extracted |
+| startup_dip: dips to 0 and 0.65 V for 2 and 20 us | startup_dip | at most 10 us | 2.73 us | 4.72 us | ss_hot, 20 us to 0 V | extracted |
+| model_agree: model peak gain against transistors | model | at most 1 dB | 0.06 dB | 0.10 dB | ff_cold | model and extracted |
+| iip3_lo: low-range IIP3, stretch | model | at least -5 dBm | -19.2 dBm, unmet | | tt only | model |
+| pe_bw_hi: pulse-echo -6 dB bandwidth, stretch | model | at least 45% | 43.9%, unmet | | tt only | model |
+| sk_headroom: filter current source headroom | sk_loop | at least 0.25 V | 0.49 V | 0.31 V | ss_cold | extracted |
+| sk_corner: filter -3 dB frequency | sk_loop | 115 to 145 MHz | 129.6 MHz | | tt only | extracted |
+| i_core: supply current, high range | power | at most 6.8 mA | 6.38 mA | | tt only | extracted |
+| expansion_lo: low-range gain 2 dB under its 1 dB point less the small-signal gain | expansion | at most 1 dB | -0.49 dB | -0.29 dB | ss_cold | extracted |
+| range_open_current: extra supply current with the range pin open | range_open | at most 1 uA | 0 uA | 0 uA | every corner | extracted |
+| range_open_high: open pin's gain against the high range's | range_open | at most 0.1 dB | 0.00 dB | 0.00 dB | every corner | extracted |
+| core_gain: port to tank 2, core alone (core.toml) | core | at least 20 dB | CORE_TT | CORE_WORST | CORE_AT | extracted core alone |
+| sk_margin: filter loop margin, filter alone drawn (sk.toml) | sk_loop | at least 3 dB | 5.95 dB | 5.69 dB | ss_hot | extracted filter |
+| buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | buf | at least -1.5 dB | -0.36 dB | -0.41 dB | ss_hot | extracted buffer |
+| sat_margin: least Vds - Vdsat (margins.toml) | op | at least 0.1 V | 0.34 V | 0.18 V | ss at 1.62 V, -40 C, typical R and C | schematic |
+| i_core_mm: supply current, 30 samples (margins.toml) | op | 5.9 to 7.2 mA | 6.38 mA | 6.09 to 6.70 mA | tt samples | schematic |
 
-The two stretch rows gate nothing and are printed unmet. The low-range IIP3 is limited by the second
-stage, whose gate sees the first stage's 28 dB of gain. The pulse-echo bandwidth is set by the transducer
-(49.8% into a plain 50 ohm load, same model run) narrowed by the chain's tanks. The design notes record the
-model runs that were tried on both.
+The two stretch rows gate nothing and are printed unmet. The low-range IIP3 is set by the second stage,
+whose gate sees the first stage's 28 dB of gain; the low range's degeneration raised it by 5 dB. The
+pulse-echo bandwidth is set by the transducer (49.8% into a plain 50 ohm load, same model run) narrowed by
+the chain's tanks. The design notes record the runs tried on both. The corrected netlist gives 0.2 dB less
+noise figure and moves the input loop's centre up, so its worst S11 falls at the fast corners.
 
 ## Model
 
 The model (model/) holds the chain's equations: the input loop as nodal equations at the gate and source
 pins with Lg, Ls, the DC block and the 50 ohm source; tank 1 and tank 2 with their inductors' loss; stage 2
-as a transconductance with its feedback capacitance; the Sallen-Key as a biquad with its feedthrough zeros;
+as a transconductance with its feedback capacitance, taken in each range; the Sallen-Key as a biquad with its feedthrough zeros;
 and the buffer as a single pole into 2 pF. Its parameters come from block decks (model/decks/) that the
 model bench runs through the corner's header and netlist, each written to its own raw file. The noise
 adds the 50 ohm source at 290 K, the inductors' loss, M1's channel noise and tank 1's resistors (stage 1's
@@ -105,18 +122,18 @@ own noise at tank 1, from a .noise with the source and the board silent) and the
 noise (a .noise with tank 1 held), each over 60 to 100 MHz. To measure a block's admittances and
 transconductance, the block decks hold or drive its pins from ideal sources; the chain deck, whose gain
 the model is judged against, has the board and the port as they are. The distortion takes stage 1's drain current from a DC
-sweep of its gate, stage 2's current from an 80 MHz swing of tank 1, and the followers' transfer and
+sweep of its gate, stage 2's current from an 80 MHz swing of tank 1 in the low range, and the followers' transfer and
 clipping from a DC sweep of the filter's input, and runs the chain through them in the time domain.
 
 | figure (model bench) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| peak high-range gain, model | 37.31 dB | 35.54 dB | 35.06 dB | 37.77 dB | 38.39 dB |
-| peak high-range gain, transistors | 37.22 dB | 35.51 dB | 35.11 dB | 37.74 dB | 38.27 dB |
-| peak low-range gain, model against transistors | 25.03 / 24.93 dB | 23.31 / 23.23 dB | 22.98 / 22.92 dB | 25.67 / 25.57 dB | 26.10 / 25.98 dB |
-| noise figure at 80 MHz, model against transistors | 2.35 / 2.37 dB | 2.50 / 2.52 dB | 3.68 / 3.69 dB | 2.32 / 2.33 dB | 1.53 / 1.55 dB |
-| worst S11, 70 to 90 MHz, model against transistors | -13.76 / -13.44 dB | -9.70 / -9.66 dB | -9.45 / -9.47 dB | -10.05 / -9.90 dB | -9.75 / -9.71 dB |
-| low-range IIP3 | -24.4 dBm | -27.1 dBm | -23.9 dBm | -20.6 dBm | -24.8 dBm |
-| pulse-echo -6 dB bandwidth | 44.2% | 41.9% | 41.6% | 46.1% | 46.5% |
+| peak high-range gain, model | 36.30 dB | 34.14 dB | 34.03 dB | 37.11 dB | 37.60 dB |
+| peak high-range gain, transistors | 36.24 dB | 34.15 dB | 34.10 dB | 37.05 dB | 37.50 dB |
+| peak low-range gain, model against transistors | 23.72 / 23.63 dB | 21.97 / 21.91 dB | 21.86 / 21.84 dB | 24.48 / 24.40 dB | 24.60 / 24.51 dB |
+| noise figure at 80 MHz, model against transistors | 2.43 / 2.44 dB | 2.63 / 2.65 dB | 3.81 / 3.83 dB | 2.36 / 2.37 dB | 1.57 / 1.58 dB |
+| worst S11, 70 to 90 MHz, model against transistors | -14.00 / -14.06 dB | -9.49 / -9.45 dB | -9.25 / -9.27 dB | -10.31 / -10.21 dB | -9.92 / -9.93 dB |
+| low-range IIP3 | -19.2 dBm | -18.6 dBm | -17.5 dBm | -18.9 dBm | -20.3 dBm |
+| pulse-echo -6 dB bandwidth | 43.9% | 41.9% | 41.7% | 45.6% | 45.9% |
 
 Two-tone record: tones at 79 and 81 MHz in the low range, 4096 points on a 1 MHz grid, available power a
 tone from -72 to -48 dBm. The IM3 product is the stronger of 77 and 83 MHz, and the intercept comes from
@@ -157,37 +174,46 @@ the kit's sidewall model reaches 0.1 V of forward bias.
 | block | current at tt |
 |---|---|
 | M1 and M2, input stage | 3.97 mA |
-| M3, second stage | 0.86 mA |
-| filter follower | 0.63 mA |
+| M3 and M4, second stage | 0.71 mA |
+| filter follower | 0.64 mA |
 | buffer | 0.74 mA |
 | bias lines | 0.33 mA |
-| total | 6.55 mA (11.79 mW at 1.8 V) |
+| total | 6.38 mA (11.49 mW at 1.8 V) |
 
 The split comes from the op bench (margins.toml, tt, schematic). The total is the power bench's (tt,
-extracted core).
+extracted).
 
 ## Layout
 
-okt_core is 50582 um2 (core.toml: DRC clean, LVS match). M1 is drawn around its vb1 reference with
-dummies, the beta multiplier's pair and pfet mirror are interdigitated with dummies, R2, R_sh and the
-low-range degeneration are one row of identical res_high_po units with dummies, and the MIM capacitors
-are unit arrays. A guard ring surrounds the input stage.
+The channel's on-chip signal path is drawn as three cells, each from the kit's device generators by a short
+Magic script in layout/: okt_core, okt_sk and okt_buf. The pads stay schematic.
 
-![okt_core layout](okt_core_layout.png)
+| cell | size | area | configuration |
+|---|---|---|---|
+| okt_core: input stage, second stage and range switch, bias | 306.0 x 165.3 um | 50582 um2 | core.toml: DRC clean, LVS match |
+| okt_sk: coupling, Sallen-Key filter | 150.0 x 75.0 um | 11250 um2 | sk.toml: DRC clean, LVS match |
+| okt_buf: output follower | 34.2 x 31.7 um | 1084 um2 | buf.toml: DRC clean, LVS match |
+| channel | | 62916 um2 | |
 
-okt_sk, the filter, is 150 x 75 um (11250 um2; sk.toml: DRC clean, LVS match), drawn to sit beside okt_core
-with its in pin level with the core's t2 pin and its vdd rail on the core's vdd spine. Cc2 is four 30 um MIM
-units; C1 and C2 are six and two units of one 10 um MIM; the two filter resistors are equal res_high_po
-units between two dummies; the follower and the current source are two rows of 40 fingers each, the
-follower in its own n-well tied to out; the mirror gate capacitor lies over the current source.
+In okt_core, M1 is drawn around its vb1 reference with dummies, and its source track is strapped along the
+row to the Cgs array's metal 3 sheet. The beta multiplier's pair and pfet mirror are interdigitated with
+dummies. R2, R_sh and the low-range degeneration are one row of identical res_high_po units with dummies.
+Stage 2 returns to the vss pin on its own metal 3 path, clear of the input stage's rail. A guard ring
+surrounds the input stage. okt_sk sits beside okt_core with its in pin level with the core's t2 pin and its
+vdd rail on the core's vdd spine: Cc2 is four 30 um MIM units, C1 and C2 are six and two units of one 10 um
+MIM, the two filter resistors are equal res_high_po units between dummies, and the follower and the current
+source are two rows of 40 fingers each, the follower in its own n-well tied to out. okt_buf holds its
+follower in an isolated p-well tapped to out inside a deep n-well tapped to vdd, the sink as a 22-finger
+array and the sink's gate filter under a MIM.
 
-![okt_sk layout](okt_sk_layout.png)
+![the drawn channel: okt_core, okt_sk, okt_buf](okatank_channel_layout.png)
 
 ## Plots
 
 `make plots` runs the model bench at the five corners through `signoff sim` and draws these from its run
-folders (tools/plots.py). Transistor curves are the extracted core with the filter, buffer and pads as
-schematic; model curves are marked.
+folders (tools/plots.py). Transistor curves are the extracted core, filter and buffer with the pads as
+schematic; model curves are marked. The same target draws the channel's layout picture
+(tools/layout_png.py).
 
 ![gain at five corners](plots/gain_corners.png)
 ![S11 at five corners](plots/s11_corners.png)
