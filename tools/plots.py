@@ -3,8 +3,8 @@
 
 `make plots` runs the model bench at the five corners through signoff sim and copies each run
 folder to build/plots/<corner>/; every curve here is read from those raw files or computed by the
-model from them. The transistor curves are the chain with the core extracted from its layout and
-the filter, buffer and pads as schematic.
+model from them. The transistor curves are the chain with the core, the filter and the buffer
+extracted from their layouts and the pads as schematic.
 """
 
 import argparse

@@ -17,7 +17,9 @@ ig 0 g dc 0
 
 * source held; tank 1 held or swung at 80 MHz, tank 2 held
 vs s 0 dc 0
-vt1 t1 0 dc {vdd} sin({vdd} 0.25 80e6 0 0 0)
+* the two-tone record swings tank 1 by under 70 mV, so the swing is 0.12 V: over 0.25 V the fifth-degree
+* fit bent the cubic term, and the intercept came out 1.2 to 1.5 dB above the transistor two-tone's
+vt1 t1 0 dc {vdd} sin({vdd} 0.12 80e6 0 0 0)
 vt2 t2 0 dc {vdd}
 
 * chain with the filter's bias line brought out, loop closed, 2 pF load; a dc current into that line

@@ -2,17 +2,30 @@
 # Characterisation
 
 These figures characterise the receive preamplifier beyond the specification's rows. They were simulated
-outside CI on the extracted core, filter, buffer and pads schematic, with the 50 ohm port, the board parts of the sign-off benches and the 2 pF ADC
+outside CI on the core, filter and buffer extracted, pads schematic, with the 50 ohm port, the board parts of the sign-off benches and the 2 pF ADC
 load, at the five corners of the specification. Each corner is one `signoff sim` run of
 characterise/okatank.toml, and each figure is shown at tt and at its worst corner. The transient benches
-start from a 10 us supply ramp and feed the port through 50 ohm.
+feed the port through 50 ohm; all but the two-tone bench start from a 10 us supply ramp.
 
 Input power is the available power of the source, (EMF / 2)^2 / (2 x 50 ohm). The compression bench steps
 an 80 MHz tone by 1 dB every 200 ns from -50 dBm, up to -26 dBm in the high range and -14 dBm in the low
 range. Each level is reached by a 25 ns ramp in dB, and its gain is read over the last 100 ns (8 periods)
 under a Hann window. The high range is swept first, then the range pin falls and the low range is swept
-1 us later. The 1 dB point is interpolated between levels against the gain of the -50 dBm level. The low
-range expands before it compresses, so its 1 dB point lies past the gain's peak.
+1 us later. The 1 dB point is interpolated between levels against the gain of the -50 dBm level.
+
+The two-tone bench runs the low range with tones at 79 and 81 MHz of equal available power, four levels
+5 dB apart from -50 dBm a tone, each held 1.25 us, from the settled operating point. Over each level's last
+1 us, under a Hann window, it reads the tones and the third-order products at 77 and 83 MHz, and gives the
+input intercept of that level as the input power a tone plus half the products' distance under the tones.
+The step is held to 0.1 ns.
+
+The absolute-maximum bench runs 1 us bursts at 80 MHz in the high range, from -36 dBm available up by 2 dB
+every 3 us, then sweeps the range pin from -1 to 2.98 V through its pad at the operating point. A post
+script (tools/absmax.py) reads the simulated netlist and gives each transistor's largest drain-source,
+gate-source and gate-drain voltage. The rating is the 1.95 V to which the kit states its 1.8 V transistors'
+models valid, or the largest voltage that the supply alone puts across a transistor where that is higher:
+at 1.98 V the switches and inverters across the supply see the supply itself, and a burst may add nothing. The burst limit is the highest burst whose peak stays within the rating, and the
+range pin's window is the span about vdd within which every transistor does.
 
 The supply gain is the 80 MHz gain from an AC source in series with the supply to the output, taken at the
 operating point with the port terminated in 50 ohm. A positive figure means that supply ripple at 80 MHz
@@ -35,24 +48,30 @@ The noise figure is taken from .noise against a 50 ohm source at 290 K on a 1 MH
 
 | Figure | tt | Worst | Worst corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Input 1 dB compression, high range | -33.22 dBm | -35.32 dBm | ff_hot | compression | extracted core, filter, buffer and pads schematic |
-| Input 1 dB compression, low range | -19.23 dBm | -19.98 dBm | ss_cold | compression | extracted core, filter, buffer and pads schematic |
-| Gain at the sweep's lowest level, high range | 37.22 dB | 35.03 dB | ss_hot | compression | extracted core, filter, buffer and pads schematic |
-| Gain at the sweep's lowest level, low range | 24.78 dB | 22.88 dB | ss_hot | compression | extracted core, filter, buffer and pads schematic |
-| Greatest gain rise above the lowest level's, high range | 0.02 dB | 0.07 dB | ff_cold | compression | extracted core, filter, buffer and pads schematic |
-| Greatest gain rise above the lowest level's, low range | 2.35 dB | 2.79 dB | ss_cold | compression | extracted core, filter, buffer and pads schematic |
-| Supply to output gain at 80 MHz, high range | 7.32 dB | 7.63 dB | ff_cold | psrr | extracted core, filter, buffer and pads schematic |
-| Supply to output gain at 80 MHz, low range | -12.59 dB | -12.06 dB | ss_cold | psrr | extracted core, filter, buffer and pads schematic |
-| High-range gain of the 1 mV tone before the burst | 37.22 dB | 35.03 dB | ss_hot | overload | extracted core, filter, buffer and pads schematic |
-| Gain change 0.5 us after the burst | 0.37 dB | -0.65 dB | ss_cold | overload | extracted core, filter, buffer and pads schematic |
-| Gain change 2 us after the burst | 0.39 dB | 0.43 dB | ff_cold | overload | extracted core, filter, buffer and pads schematic |
-| Gain change 10 us after the burst | 0.20 dB | 0.21 dB | ff_hot | overload | extracted core, filter, buffer and pads schematic |
-| Noise figure at 60 MHz, high range | 2.59 dB | 3.58 dB | ss_hot | noise_band | extracted core, filter, buffer and pads schematic |
-| Noise figure at 70 MHz, high range | 2.24 dB | 3.28 dB | ss_hot | noise_band | extracted core, filter, buffer and pads schematic |
-| Noise figure at 80 MHz, high range | 2.37 dB | 3.69 dB | ss_hot | noise_band | extracted core, filter, buffer and pads schematic |
-| Noise figure at 90 MHz, high range | 2.99 dB | 4.71 dB | ss_hot | noise_band | extracted core, filter, buffer and pads schematic |
-| Noise figure at 100 MHz, high range | 3.99 dB | 6.10 dB | ss_hot | noise_band | extracted core, filter, buffer and pads schematic |
-| Highest noise figure from 60 to 100 MHz, high range | 3.99 dB | 6.10 dB | ss_hot | noise_band | extracted core, filter, buffer and pads schematic |
+| Input 1 dB compression, high range | -30.97 dBm | -32.25 dBm | ff_hot | compression | core, filter and buffer extracted, pads schematic |
+| Input 1 dB compression, low range | -19.85 dBm | -23.55 dBm | ff_hot | compression | core, filter and buffer extracted, pads schematic |
+| Gain at the sweep's lowest level, high range | 36.28 dB | 33.89 dB | ss_hot | compression | core, filter and buffer extracted, pads schematic |
+| Gain at the sweep's lowest level, low range | 23.54 dB | 21.80 dB | ss_hot | compression | core, filter and buffer extracted, pads schematic |
+| Greatest gain rise above the lowest level's, high range | 0.31 dB | 0.47 dB | ff_cold | compression | core, filter and buffer extracted, pads schematic |
+| Greatest gain rise above the lowest level's, low range | 0.01 dB | 0.03 dB | ss_hot | compression | core, filter and buffer extracted, pads schematic |
+| Supply to output gain at 80 MHz, high range | 6.49 dB | 7.03 dB | ff_cold | psrr | core, filter and buffer extracted, pads schematic |
+| Supply to output gain at 80 MHz, low range | -11.23 dB | -10.49 dB | ss_cold | psrr | core, filter and buffer extracted, pads schematic |
+| High-range gain of the 1 mV tone before the burst | 36.28 dB | 33.90 dB | ss_hot | overload | core, filter and buffer extracted, pads schematic |
+| Gain change 0.5 us after the burst | 0.46 dB | 0.50 dB | ff_cold | overload | core, filter and buffer extracted, pads schematic |
+| Gain change 2 us after the burst | 0.37 dB | 0.43 dB | ff_cold | overload | core, filter and buffer extracted, pads schematic |
+| Gain change 10 us after the burst | 0.19 dB | 0.20 dB | ff_cold | overload | core, filter and buffer extracted, pads schematic |
+| Noise figure at 60 MHz, high range | 2.62 dB | 3.64 dB | ss_hot | noise_band | core, filter and buffer extracted, pads schematic |
+| Noise figure at 70 MHz, high range | 2.27 dB | 3.35 dB | ss_hot | noise_band | core, filter and buffer extracted, pads schematic |
+| Noise figure at 80 MHz, high range | 2.44 dB | 3.83 dB | ss_hot | noise_band | core, filter and buffer extracted, pads schematic |
+| Noise figure at 90 MHz, high range | 3.12 dB | 4.91 dB | ss_hot | noise_band | core, filter and buffer extracted, pads schematic |
+| Noise figure at 100 MHz, high range | 4.17 dB | 6.35 dB | ss_hot | noise_band | core, filter and buffer extracted, pads schematic |
+| Highest noise figure from 60 to 100 MHz, high range | 4.17 dB | 6.35 dB | ss_hot | noise_band | core, filter and buffer extracted, pads schematic |
+| Low-range input intercept, two tones of -45 dBm | -20.38 dBm | -21.82 dBm | ff_cold | two_tone | core, filter and buffer extracted, pads schematic |
+| Low-range input intercept, two tones of -35 dBm | -15.13 dBm | -16.48 dBm | ff_hot | two_tone | core, filter and buffer extracted, pads schematic |
+| Largest voltage across a transistor's terminals, no signal | 1.80 V | not known (ff_hot, ff_cold failed) |  | absmax | core, filter and buffer extracted, pads schematic |
+| Largest 1 us port burst within the rating, high range | -14.00 dBm | not known (ff_hot, ff_cold failed) |  | absmax | core, filter and buffer extracted, pads schematic |
+| Range pin's lowest voltage within the rating | -0.14 V | not known (ff_hot, ff_cold failed) |  | absmax | core, filter and buffer extracted, pads schematic |
+| Range pin's highest voltage within the rating | 1.95 V | not known (ff_hot, ff_cold failed) |  | absmax | core, filter and buffer extracted, pads schematic |
 
 ## Mismatch
 
@@ -60,5 +79,12 @@ The high-range gain and phase at 80 MHz were simulated on 30 mismatch samples wi
 
 | Figure | Mean | Sigma | Least | Greatest | Bench | Corner | Netlist |
 |---|---|---|---|---|---|---|---|
-| High-range gain at 80 MHz | 37.255 dB | 0.385 dB | 36.516 dB | 38.135 dB | mismatch | tt, 30 samples | extracted core, filter, buffer and pads schematic |
-| High-range phase at 80 MHz, output against available port voltage | -109.890 deg | 0.631 deg | -111.158 deg | -108.518 deg | mismatch | tt, 30 samples | extracted core, filter, buffer and pads schematic |
+| High-range gain at 80 MHz | 36.225 dB | 0.344 dB | 35.543 dB | 36.953 dB | mismatch | tt, 30 samples | core, filter and buffer extracted, pads schematic |
+| High-range phase at 80 MHz, output against available port voltage | -113.606 deg | 0.587 deg | -114.496 deg | -112.280 deg | mismatch | tt, 30 samples | core, filter and buffer extracted, pads schematic |
+
+## Failed runs
+
+- absmax at ff_hot: signoff sim characterise/okatank.toml absmax --corner ff_hot -j 1 --seed 0 --out build/characterise/absmax.ff_hot exited 1: absmax ff_hot: the post of bench absmax exited with 1: absmax: the first burst already passes 1.98 V; see build/characterise/absmax.ff_hot/spec/absmax/ff_hot/post.log
+Not a sign-off. Schematic of okt_pad, okt_pad_range; runs in build/characterise/absmax.ff_hot/spec
+- absmax at ff_cold: signoff sim characterise/okatank.toml absmax --corner ff_cold -j 1 --seed 0 --out build/characterise/absmax.ff_cold exited 1: absmax ff_cold: the post of bench absmax exited with 1: absmax: the first burst already passes 1.98 V; see build/characterise/absmax.ff_cold/spec/absmax/ff_cold/post.log
+Not a sign-off. Schematic of okt_pad, okt_pad_range; runs in build/characterise/absmax.ff_cold/spec

@@ -145,29 +145,56 @@ The bandwidth is the -6 dB width of the echo's spectrum over its centre.
 ## Characterisation
 
 These figures come from `make characterise` (tools/characterise.py, benches in characterise/), run once
-outside CI on the extracted core with the filter, buffer and pads schematic, at the five corners. The full
-table, with every bench's method, is doc/characterisation.md, which that command generates.
+outside CI on the drawn channel: okt_core, okt_sk and okt_buf extracted by Magic with capacitance, the pads
+schematic, at the five corners (43 minutes on six workers). The full table, with every bench's method, is
+doc/characterisation.md, which that command generates.
 
 | figure (bench) | tt | worst | worst at |
 |---|---|---|---|
-| input 1 dB compression, high range (compression) | -33.2 dBm | -35.3 dBm | ff_hot |
-| input 1 dB compression, low range (compression) | -19.2 dBm | -20.0 dBm | ss_cold |
-| supply-to-output gain at 80 MHz, high range (psrr) | +7.3 dB | +7.6 dB | ff_cold |
-| supply-to-output gain at 80 MHz, low range (psrr) | -12.6 dB | -12.1 dB | ss_cold |
-| gain change 0.5 us after a 0.5 V burst (overload) | +0.37 dB | -0.65 dB | ss_cold |
-| gain change 2 us after the burst (overload) | +0.39 dB | +0.43 dB | ff_cold |
-| gain change 10 us after the burst (overload) | +0.20 dB | +0.21 dB | ff_hot |
-| noise figure at 60, 70, 80, 90, 100 MHz (noise_band) | 2.59, 2.24, 2.37, 2.99, 3.99 dB | 3.58, 3.28, 3.69, 4.71, 6.10 dB | ss_hot |
-| high-range gain at 80 MHz, 30 mismatch samples (mismatch) | mean 37.26 dB, sigma 0.39 dB | 36.52 to 38.14 dB | tt |
-| high-range phase at 80 MHz, 30 mismatch samples (mismatch) | mean -109.9 deg, sigma 0.63 deg | -111.2 to -108.5 deg | tt |
+| input 1 dB compression, high range (compression) | -31.0 dBm | -32.3 dBm | ff_hot |
+| input 1 dB compression, low range (compression) | -19.8 dBm | -23.6 dBm | ff_hot |
+| greatest gain rise with level, high range (compression) | 0.31 dB | 0.47 dB | ff_cold |
+| greatest gain rise with level, low range (compression) | 0.01 dB | 0.03 dB | ss_hot |
+| low-range input intercept, two tones of -45 dBm (two_tone) | -20.4 dBm | -21.8 dBm | ff_cold |
+| low-range input intercept, two tones of -35 dBm (two_tone) | -15.1 dBm | -16.5 dBm | ff_hot |
+| supply-to-output gain at 80 MHz, high range (psrr) | +6.5 dB | +7.0 dB | ff_cold |
+| supply-to-output gain at 80 MHz, low range (psrr) | -11.2 dB | -10.5 dB | ss_cold |
+| gain change 0.5 us after a 0.5 V burst (overload) | +0.46 dB | +0.50 dB | ff_cold |
+| gain change 2 us after the burst (overload) | +0.37 dB | +0.43 dB | ff_cold |
+| gain change 10 us after the burst (overload) | +0.19 dB | +0.20 dB | ff_cold |
+| noise figure at 60, 70, 80, 90, 100 MHz (noise_band) | 2.62, 2.27, 2.44, 3.12, 4.17 dB | 3.64, 3.35, 3.83, 4.91, 6.35 dB | ss_hot |
+| high-range gain at 80 MHz, 30 mismatch samples (mismatch) | mean 36.23 dB, sigma 0.34 dB | 35.54 to 36.95 dB | tt |
+| high-range phase at 80 MHz, 30 mismatch samples (mismatch) | mean -113.6 deg, sigma 0.59 deg | -114.5 to -112.3 deg | tt |
 
 The input is the available power of the 50 ohm source. The high range is limited at its input by the
-output's swing, and the low range gains up to 2.8 dB with level before it compresses. Both tanks return to
-vdd, so 80 MHz ripple on the supply reaches the output 7.3 dB up in the high range: the supply must be
-decoupled on the board at the tank inductors. The noise figure is held by the specification only at
-80 MHz and rises to 6.1 dB at 100 MHz at ss_hot. In the compression and overload benches the pads' ESD
-diodes to vss carry no sidewall junction (3 fF of a pad's 215 fF), because ngspice stops a transient once
-the kit's sidewall model reaches 0.1 V of forward bias.
+output's swing. The low range compresses without first expanding at every corner, since stage 2 is
+degenerated in that range. The transistor two-tone intercept of the low range at -45 dBm a tone lies
+1.2 dB under the model's iip3_lo at tt (-20.4 against -19.2 dBm), whose record runs at -72 to -48 dBm a
+tone. Both tanks return to vdd, so 80 MHz ripple on the supply reaches the output 6.5 dB up in the high
+range: the supply must be decoupled on the board at the tank inductors. The noise figure is held by the
+specification only at 80 MHz and rises to 6.35 dB at 100 MHz at ss_hot. In the compression and overload
+benches the pads' ESD diodes to vss carry no sidewall junction (3 fF of a pad's 215 fF), because ngspice
+stops a transient once the kit's sidewall model reaches 0.1 V of forward bias.
+
+## Absolute maximum ratings
+
+Stresses beyond these may damage the channel or move it outside the kit's models. The burst and range pin
+figures come from the absmax bench of the same characterisation run (drawn channel, extracted). The bench
+runs 1 us bursts of 80 MHz at the port in the high range, from -36 dBm available up by 2 dB a burst, and a
+post script (tools/absmax.py) takes the largest drain-source, gate-source and gate-drain voltage of every
+transistor of the simulated netlist. The rating is the 1.95 V to which the kit states its 1.8 V
+transistors' models valid, or the supply itself where the supply alone puts more across a transistor.
+
+| quantity | rating | condition, run |
+|---|---|---|
+| supply vdd to vss | 1.98 V | the specification's highest supply; at 1.98 V the range switches and the inverters already carry the supply, 30 mV over 1.95 V |
+| range pin | -0.14 to 1.95 V | tt at 1.8 V; -0.32 to 1.95 V at ss_cold, -0.33 to 1.95 V at ss_hot; absmax bench, pin swept through its pad at the operating point |
+| port burst, 1 us at 80 MHz, available power | -14 dBm | worst of tt, ss_cold (-14 dBm) and ss_hot (-12 dBm); at -12 dBm M4's drain-source reaches 2.00 V at tt and M3's gate-drain 2.22 V at ss_cold |
+| port burst at ff_hot and ff_cold | not stated | the smallest burst, -36 dBm, lifts the range switches' gates 2 to 3 mV over the 1.98 V that the supply puts across them, so the bench's rule gives no limit; up to -14 dBm the largest stress stays within 2.02 V at ff_hot and 2.01 V at ff_cold, and at -12 dBm M3's gate-drain reaches 2.33 and 2.26 V (post logs of the absmax bench) |
+| temperature, operating | -40 to 105 C | the specification's range |
+
+A burst of -14 dBm available is 0.063 V of peak port voltage. The overload bench's 0.5 V burst (+4 dBm)
+lies far above it: that bench shows the channel's recovery, not a safe level.
 
 ## Supply current by block
 
