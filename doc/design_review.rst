@@ -305,3 +305,48 @@ their layouts and the pads schematic, unless a case says otherwise.
        the drawn channel: SIGNOFF PASS, every row at the four crossings (doc/crossings.md).
      - `make crossings` (characterise/crossings.toml and crossings_margins.toml, with margins.toml), outside
        CI
+   * - A4
+     - At ff_hot and ff_cold the absmax bench gives no burst limit: the supply alone puts 1.98 V across the
+       range switches' gates, and the smallest burst (-36 dBm) lifts them 2 to 3 mV higher. Up to -14 dBm
+       the largest stress stays within 2.02 V, and at -12 dBm M3's gate-drain reaches 2.33 V (ff_hot,
+       drawn channel).
+     - minor
+     - None yet: the tank clamp and a burst row on the signal path's transistors (case 25 below) judge the
+       fast corners. The datasheet's absolute-maximum burst is the worst of tt, ss_cold and ss_hot
+       (-14 dBm), and it states the fast corners as not rated.
+     - absmax bench of the characterisation at every corner (doc/characterisation.md); signoff/pending
+   * - M2
+     - The model's low-range intercept lay 1.2 dB (tt) and 1.5 dB (ff_cold) above the transistor two-tone's
+       at -45 dBm a tone, because its stage-2 polynomial was fitted over a 0.25 V swing of tank 1, nearly
+       four times what the record uses.
+     - minor
+     - The sweeps deck swings tank 1 by 0.12 V: the model is within 0.3 dB of the transistors at tt and
+       ff_cold (-20.43 against -20.38 dBm, -21.80 against -21.82 dBm).
+     - model bench (iip3_lo, printed at tt); the two-tone bench of the characterisation at every corner
+
+Review of the drawn channel
+---------------------------
+
+Held on the landing that drew the filter and the buffer and added the corrected netlists. Case 26 is
+mended; cases 25 and 27 to 29 are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - The characterisation's configuration named no layout for okt_buf, so every run simulated the buffer
+       from its schematic and was refused, and doc/characterisation.md still described the circuit before
+       the low range's degeneration and the cascode.
+     - serious
+     - characterise/okatank.toml and characterise/rail.toml name the same drawn cells as okatank.toml. The
+       characterisation was rerun on the drawn channel, and the datasheet's absolute-maximum table comes
+       from it.
+     - tests/test_drawn_cells.py (every configuration that simulates the channel from its layouts names
+       okatank.toml's drawn cells; margins.toml and crossings_margins.toml stay on the schematic, with the
+       reason); `make characterise`

@@ -24,7 +24,8 @@ extracted; the pads are schematic.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME (CI_RUN). Each row
+The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME (exit 0 in
+9 min 40 s on eight cores: 148 pytest proofs passed, then SIGNOFF PASS on all six configurations). Each row
 holds at the five corners of the specification, and with 30 fixed-seed mismatch samples where it asks for
 them. okatank.toml simulates okt_core, okt_sk and okt_buf from the netlists that `signoff` extracts from
 their layouts with capacitance; `signoff` labels such a row "on the schematic" because the pads are. Magic
@@ -34,7 +35,9 @@ writes (`make true`); both columns are below. core.toml, sk.toml and buf.toml ju
 (DRC zero, LVS match, one row each). margins.toml judges the operating point on the schematic, since an
 extracted netlist renames the devices that its bench reads. The model rows come from the model bench, whose
 parameters are block simulations on the extracted netlists at the same corner. The two stretch rows gate
-nothing and are printed unmet; signoff/pending lists them with their figures. The datasheet,
+nothing and are printed unmet; signoff/pending lists them with their figures, and with the cases of the
+review of the drawn channel that are not built yet (the tank clamp and its burst row, the range glitch, the
+operating-point row over every switch in both ranges, the filter's margin on the corrected netlists). The datasheet,
 doc/datasheet.md, has every figure with its run, the model's figures at each corner, the characterisation,
 the absolute-maximum ratings and the plots.
 
@@ -57,7 +60,7 @@ the absolute-maximum ratings and the plots.
 | startup_slow: 60 us and 1 ms ramps (startup_ramp) | at most 10 us | 0 us | 0 us (every corner and ramp) | |
 | startup_dip: dips to 0 and 0.65 V for 2 and 20 us (startup_dip) | at most 10 us | 2.73 us | 4.72 us (ss_hot, 20 us at 0 V) | |
 | model_agree: model's peak gain against transistors' (model) | at most 1 dB | 0.06 dB | 0.10 dB (ff_cold) | |
-| iip3_lo: low-range IIP3, stretch (model) | at least -5 dBm | -19.2 dBm, unmet | tt only | |
+| iip3_lo: low-range IIP3, stretch (model) | at least -5 dBm | -20.4 dBm, unmet | tt only | |
 | pe_bw_hi: pulse-echo bandwidth, stretch (model) | at least 45 % | 43.9 %, unmet | tt only | |
 | sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.49 V | 0.31 V (ss_cold) | |
 | sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.6 MHz | tt only | |
@@ -65,7 +68,7 @@ the absolute-maximum ratings and the plots.
 | expansion_lo: low-range gain expansion (expansion) | at most 1 dB | -0.49 dB | -0.29 dB (ss_cold) | |
 | range_open_current: extra current, range pin open (range_open) | at most 1 uA | 0 uA | 0 uA (every corner) | |
 | range_open_high: open pin against the high range (range_open) | at most 0.1 dB | 0.00 dB | 0.00 dB (every corner) | |
-| core_gain: port to tank 2, core alone (core.toml) | at least 20 dB | CORE_TT | CORE_WORST | |
+| core_gain: port to tank 2, core alone (core.toml) | at least 20 dB | 38.08 dB | 36.51 dB (ss_cold) | |
 | sk_margin: filter loop margin, filter alone drawn (sk.toml) | at least 3 dB | 5.95 dB | 5.69 dB (ss_hot) | |
 | buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | at least -1.5 dB | -0.36 dB | -0.41 dB (ss_hot) | |
 | sat_margin: least Vds - Vdsat (margins.toml, op) | at least 0.1 V | 0.34 V | 0.18 V (ss_cold_rc_typical), schematic | |
@@ -79,6 +82,20 @@ buf_pwell_tap_missing by LVS in buf.toml. The supply current at tt is 6.38 mA (p
 and M2 3.97 mA, M3 and M4 0.71 mA, the filter 0.64 mA, the buffer 0.74 mA and the bias lines 0.33 mA (op
 bench in margins.toml, tt, schematic). The drawn channel takes 62916 um2: okt_core 50582, okt_sk 11250 and
 okt_buf 1084 um2. The rows at the crossings of the specification's ranges are in doc/crossings.md.
+
+## Absolute maximum ratings
+
+These come from the absmax bench of `make characterise` on the drawn channel (doc/characterisation.md):
+1 us bursts of 80 MHz at the port, rising by 2 dB, and the range pin swept through its pad, with every
+transistor's drain-source, gate-source and gate-drain voltage held to the 1.95 V to which the kit states its
+1.8 V transistors' models valid (or to the supply, where the supply alone puts more across a transistor).
+
+| quantity | rating | run |
+|---|---|---|
+| supply | 1.98 V | the specification's highest supply |
+| range pin | -0.14 to 1.95 V | absmax bench, tt; -0.32 V at the slow corners |
+| port burst, 1 us at 80 MHz | -14 dBm available | absmax bench, worst of tt, ss_cold and ss_hot |
+| port burst at ff_hot and ff_cold | not rated | the smallest burst already lifts the range switches' gates 2 to 3 mV over the 1.98 V supply; listed in signoff/pending |
 
 ## Set-up
 

@@ -90,7 +90,7 @@ corner on the extracted netlist.
 | startup_slow: 60 us and 1 ms ramps | startup_ramp | at most 10 us | 0 us | 0 us | every corner | extracted |
 | startup_dip: dips to 0 and 0.65 V for 2 and 20 us | startup_dip | at most 10 us | 2.73 us | 4.72 us | ss_hot, 20 us to 0 V | extracted |
 | model_agree: model peak gain against transistors | model | at most 1 dB | 0.06 dB | 0.10 dB | ff_cold | model and extracted |
-| iip3_lo: low-range IIP3, stretch | model | at least -5 dBm | -19.2 dBm, unmet | | tt only | model |
+| iip3_lo: low-range IIP3, stretch | model | at least -5 dBm | -20.4 dBm, unmet | | tt only | model |
 | pe_bw_hi: pulse-echo -6 dB bandwidth, stretch | model | at least 45% | 43.9%, unmet | | tt only | model |
 | sk_headroom: filter current source headroom | sk_loop | at least 0.25 V | 0.49 V | 0.31 V | ss_cold | extracted |
 | sk_corner: filter -3 dB frequency | sk_loop | 115 to 145 MHz | 129.6 MHz | | tt only | extracted |
@@ -98,14 +98,15 @@ corner on the extracted netlist.
 | expansion_lo: low-range gain 2 dB under its 1 dB point less the small-signal gain | expansion | at most 1 dB | -0.49 dB | -0.29 dB | ss_cold | extracted |
 | range_open_current: extra supply current with the range pin open | range_open | at most 1 uA | 0 uA | 0 uA | every corner | extracted |
 | range_open_high: open pin's gain against the high range's | range_open | at most 0.1 dB | 0.00 dB | 0.00 dB | every corner | extracted |
-| core_gain: port to tank 2, core alone (core.toml) | core | at least 20 dB | CORE_TT | CORE_WORST | CORE_AT | extracted core alone |
+| core_gain: port to tank 2, core alone (core.toml) | core | at least 20 dB | 38.08 dB | 36.51 dB | ss_cold | extracted core alone |
 | sk_margin: filter loop margin, filter alone drawn (sk.toml) | sk_loop | at least 3 dB | 5.95 dB | 5.69 dB | ss_hot | extracted filter |
 | buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | buf | at least -1.5 dB | -0.36 dB | -0.41 dB | ss_hot | extracted buffer |
 | sat_margin: least Vds - Vdsat (margins.toml) | op | at least 0.1 V | 0.34 V | 0.18 V | ss at 1.62 V, -40 C, typical R and C | schematic |
 | i_core_mm: supply current, 30 samples (margins.toml) | op | 5.9 to 7.2 mA | 6.38 mA | 6.09 to 6.70 mA | tt samples | schematic |
 
 The two stretch rows gate nothing and are printed unmet. The low-range IIP3 is set by the second stage,
-whose gate sees the first stage's 28 dB of gain; the low range's degeneration raised it by 5 dB. The
+whose gate sees the first stage's 28 dB of gain; the low range's degeneration raised the transistor
+two-tone intercept at tt from -23.6 to -20.4 dBm (two_tone bench, schematic). The
 pulse-echo bandwidth is set by the transducer (49.8% into a plain 50 ohm load, same model run) narrowed by
 the chain's tanks. The design notes record the runs tried on both. The corrected netlist gives 0.2 dB less
 noise figure and moves the input loop's centre up, so its worst S11 falls at the fast corners.
@@ -132,7 +133,7 @@ clipping from a DC sweep of the filter's input, and runs the chain through them 
 | peak low-range gain, model against transistors | 23.72 / 23.63 dB | 21.97 / 21.91 dB | 21.86 / 21.84 dB | 24.48 / 24.40 dB | 24.60 / 24.51 dB |
 | noise figure at 80 MHz, model against transistors | 2.43 / 2.44 dB | 2.63 / 2.65 dB | 3.81 / 3.83 dB | 2.36 / 2.37 dB | 1.57 / 1.58 dB |
 | worst S11, 70 to 90 MHz, model against transistors | -14.00 / -14.06 dB | -9.49 / -9.45 dB | -9.25 / -9.27 dB | -10.31 / -10.21 dB | -9.92 / -9.93 dB |
-| low-range IIP3 | -19.2 dBm | -18.6 dBm | -17.5 dBm | -18.9 dBm | -20.3 dBm |
+| low-range IIP3 | -20.4 dBm | -20.0 dBm | -18.4 dBm | -19.3 dBm | -21.8 dBm |
 | pulse-echo -6 dB bandwidth | 43.9% | 41.9% | 41.7% | 45.6% | 45.9% |
 
 Two-tone record: tones at 79 and 81 MHz in the low range, 4096 points on a 1 MHz grid, available power a
@@ -168,9 +169,9 @@ doc/characterisation.md, which that command generates.
 
 The input is the available power of the 50 ohm source. The high range is limited at its input by the
 output's swing. The low range compresses without first expanding at every corner, since stage 2 is
-degenerated in that range. The transistor two-tone intercept of the low range at -45 dBm a tone lies
-1.2 dB under the model's iip3_lo at tt (-20.4 against -19.2 dBm), whose record runs at -72 to -48 dBm a
-tone. Both tanks return to vdd, so 80 MHz ripple on the supply reaches the output 6.5 dB up in the high
+degenerated in that range. The transistor two-tone intercept of the low range at -45 dBm a tone agrees
+with the model's iip3_lo, whose record runs at -72 to -48 dBm a tone, within 0.2 dB at every corner
+(-20.38 against -20.43 dBm at tt, -21.82 against -21.80 dBm at ff_cold). Both tanks return to vdd, so 80 MHz ripple on the supply reaches the output 6.5 dB up in the high
 range: the supply must be decoupled on the board at the tank inductors. The noise figure is held by the
 specification only at 80 MHz and rises to 6.35 dB at 100 MHz at ss_hot. In the compression and overload
 benches the pads' ESD diodes to vss carry no sidewall junction (3 fF of a pad's 215 fF), because ngspice

@@ -386,6 +386,15 @@ stages deck now drives tank 1 in each range and the sweeps deck swings stage 2 i
 model's low-range peak is within 0.11 dB of the transistors' and its intercept is -19.1 dBm at tt, against
 -20.4 dBm from the transistor two-tone at -45 dBm a tone (schematic).
 
+**The model's low-range intercept 1.5 dB above the transistors' at ff_cold (model bench against the
+two-tone bench of the characterisation, drawn channel).** The characterisation's transistor two-tone gave
+-21.82 dBm at -45 dBm a tone and -22.07 dBm at -50 dBm at ff_cold, against the model's -20.32 dBm; at tt
+-20.38 and -20.53 dBm against -19.22 dBm. The model's stage-2 polynomial (fifth degree) was fitted over a
+0.25 V swing of tank 1, while the record's levels swing tank 1 by at most 67 mV (ff_cold, -48 dBm a tone),
+so the higher terms bent the fitted cubic. With a 0.12 V swing the model gives -20.43 dBm at tt and
+-21.80 dBm at ff_cold, within 0.3 dB of the transistors at both levels; a 0.08 V swing moves it by under
+0.03 dB more (model bench on copies, tt and ff_cold). The sweeps deck swings tank 1 by 0.12 V.
+
 ## Characterisation
 
 **Transients stopped at the pads under overload (characterise/compression.spice and overload.spice).**
@@ -399,3 +408,28 @@ netlist is unchanged.
 **Supply ripple gains 7.3 dB to the output in the high range (psrr, tt).** The tank inductors return to
 vdd, so supply ripple at 80 MHz lands on both tanks, and stage 2 amplifies tank 1's. The specification
 sets no limit; the datasheet asks for board decoupling at the tank inductors.
+
+**The characterisation refused every run on the drawn channel (make characterise).** characterise/okatank.toml
+named the layouts of okt_core and okt_sk only, so the buffer ran from its schematic, which lost its well and
+wire capacitors once it was drawn, and tools/characterise.py rightly refused each run as not extracted. The
+published characterisation still described the circuit before the low range's degeneration and the
+cascode. The configuration now names okt_buf's layout, characterise/rail.toml names the filter's and the
+buffer's, and tests/test_drawn_cells.py fails when a configuration that simulates the channel names other
+drawn cells than okatank.toml. The characterisation was rerun on the drawn channel (43 minutes on six
+workers).
+
+**No burst limit at the fast corners (absmax bench, ff_hot and ff_cold, drawn channel).** At 1.98 V the
+supply alone puts 1.98 V across the range switches and the inverters, so the bench's rating there is the
+supply itself, and the smallest burst (-36 dBm) lifts the switches' gates 2 to 3 mV over it through the
+shunt pfet's gate-drain capacitance from tank 2. The post script rightly gives no limit. Up to -14 dBm the
+largest stress stays within 2.02 V at ff_hot and 2.01 V at ff_cold, and at -12 dBm M3's gate-drain reaches
+2.33 and 2.26 V, as at the other corners. Not mended here: a clamp on the tanks and a burst row on the
+signal path's transistors are the fix that the review of the drawn channel asks for, and signoff/pending
+lists it.
+
+**The expansion row's large level on the drawn channel (expansion bench against the compression bench).**
+The bench's -23 dBm was set 2 dB under the low range's 1 dB compression point on the schematic at tt. On the
+drawn channel that point is -19.8 dBm at tt and -23.6 dBm at ff_hot, so the large level sits 3.2 dB under it
+at tt and 0.5 dB past it at ff_hot. The level was left as it is, since a level nearer compression reads
+more compression and would ease the row; the compression bench's greatest gain rise over every level of
+the sweep, 0.03 dB at worst in the low range, shows that the range does not expand at any level.
