@@ -20,7 +20,10 @@ Control, 2011), sections II.A to II.C.
 ```
 
 okt_core, okt_sk and okt_buf are drawn, each by a short Magic script from the kit's device generators, and
-extracted; the pads are schematic.
+extracted; the pads are schematic. The picture below (tools/layout_png.py, from each cell's extraction)
+places them left to right: okt_core (50582 um2), okt_sk (11250 um2) and okt_buf (1084 um2).
+
+![the drawn channel: okt_core, okt_sk, okt_buf](doc/okatank_channel_layout.png)
 
 ## Results
 
