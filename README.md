@@ -28,7 +28,7 @@ places them left to right: okt_core (50582 um2), okt_sk (11250 um2) and okt_buf 
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME (exit 0 in
-9 min 40 s on eight cores: 148 pytest proofs passed, then SIGNOFF PASS on all six configurations). Each row
+8 min 42 s on eight cores: 148 pytest proofs passed, then SIGNOFF PASS on all six configurations). Each row
 holds at the five corners of the specification, and with 30 fixed-seed mismatch samples where it asks for
 them. okatank.toml simulates okt_core, okt_sk and okt_buf from the netlists that `signoff` extracts from
 their layouts with capacitance; `signoff` labels such a row "on the schematic" because the pads are. Magic
