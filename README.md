@@ -40,9 +40,9 @@ extracted netlist renames the devices that its bench reads. The model rows come 
 parameters are block simulations on the extracted netlists at the same corner. The two stretch rows gate
 nothing and are printed unmet; signoff/pending lists them with their figures, and with the cases of the
 review of the drawn channel that are not built yet (the tank clamp and its burst row, the range glitch, the
-operating-point row over every switch in both ranges, the filter's margin on the corrected netlists). The datasheet,
-doc/datasheet.md, has every figure with its run, the model's figures at each corner, the characterisation,
-the absolute-maximum ratings and the plots.
+operating-point row over every switch in both ranges, the filter's margin on the corrected netlists). The
+datasheet, doc/datasheet.md, has every figure with its run, the model's figures at each corner, the
+characterisation, the absolute-maximum ratings and the plots.
 
 | figure (bench) | limit | tt | worst, Magic's netlist | worst, corrected netlist |
 |---|---|---|---|---|

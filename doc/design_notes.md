@@ -392,8 +392,8 @@ two-tone bench of the characterisation, drawn channel).** The characterisation's
 -20.38 and -20.53 dBm against -19.22 dBm. The model's stage-2 polynomial (fifth degree) was fitted over a
 0.25 V swing of tank 1, while the record's levels swing tank 1 by at most 67 mV (ff_cold, -48 dBm a tone),
 so the higher terms bent the fitted cubic. With a 0.12 V swing the model gives -20.43 dBm at tt and
--21.80 dBm at ff_cold, within 0.3 dB of the transistors at both levels; a 0.08 V swing moves it by under
-0.03 dB more (model bench on copies, tt and ff_cold). The sweeps deck swings tank 1 by 0.12 V.
+-21.80 dBm at ff_cold, within 0.3 dB of the transistors at both levels; a 0.08 V swing moves it by
+0.03 dB at most (model bench on copies, tt and ff_cold). The sweeps deck swings tank 1 by 0.12 V.
 
 ## Characterisation
 
