@@ -13,7 +13,7 @@ rport src port 50
 
 * device under test
 xboard port g s t1 t2 vdd 0 okt_board
-xdut g s t1 t2 out range vdd 0 okatank
+xdut g s t1 t2 out range vdd vdd 0 okatank
 cadc out 0 2p
 
 .control

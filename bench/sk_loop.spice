@@ -11,7 +11,7 @@ rport src port 50
 * device under test
 * the whole chain with its board, the filter's loop open at fb; out is the filter's output, bout the buffer's
 xboard port g s t1 t2 vdd 0 okt_board
-xdut g s t1 t2 vbs out fb bout vdd vdd 0 okatank_open
+xdut g s t1 t2 vbs out fb bout vdd vdd vdd 0 okatank_open
 cadc bout 0 2p
 
 * probe: voltage run first, then current run

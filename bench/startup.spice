@@ -11,7 +11,7 @@ rlength length 0 1meg
 * device under test
 rport port 0 50
 xboard port g s t1 t2 vdd 0 okt_board
-xchip g s t1 t2 out vdd vdd 0 okatank
+xchip g s t1 t2 out vdd vdd vdd 0 okatank
 cload out 0 2p
 
 .save i(vsup) v(length)

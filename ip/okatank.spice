@@ -1,33 +1,42 @@
-.include okt_core.spice
+.include okt_ref.spice
+.include okt_leg.spice
+.include okt_chan.spice
 .include okt_pad.spice
 .include okt_pad_range.spice
-.include okt_sk.spice
-.include okt_buf.spice
 
-.subckt okatank in s t1 t2 out range vdd vss
-xchain in s t1 t2 vbs skout skout out range vdd vss okatank_open
+* One channel: the reference, one channel's legs and the channel's tile, with the pads.
+* en high (or open) runs the channel; en low puts it in standby.
+.subckt okatank in s t1 t2 out range en vdd vss
+xchain in s t1 t2 vbs skout skout out range en vdd vss okatank_open
 .ends okatank
 
 * the same chain with the filter's loop return fb brought out, so that a bench can break the loop,
 * and the filter's bias line vbs, so that a bench can move the filter's input level
-.subckt okatank_open in s t1 t2 vbs skout fb out range vdd vss
+.subckt okatank_open in s t1 t2 vbs skout fb out range en vdd vss
 
-* pads
+* pads; en takes the range pin's protected input cell, whose weak pull-up makes an open pin active
 xpin in gi vdd vss okt_pad
 xps s si vdd vss okt_pad
 xpt1 t1 t1i vdd vss okt_pad
 xpt2 t2 t2i vdd vss okt_pad
 xprange range rangei vdd vss okt_pad_range
+xpen en eni vdd vss okt_pad_range
 
-xcore gi si t1i t2i rangei vbs vbb vbp vdd vss okt_core
+* shared reference and this channel's legs
+xref eni vp chg sleep vdd vss okt_ref
+xleg vp chg vb1 bst vb2 vbb rep vdd vss okt_leg
 
-xsk t2i skout fb vbp vbs vdd vss okt_sk
-xbuf skout out vbb vdd vss okt_buf
+* the channel's tile
+xchan gi si t1i t2i skout fb out rangei vb1 bst vb2 vbb rep vbs chg sleep vdd vss okt_chan
 
-* wiring between blocks
-cw_skout skout vss 30f
-cw_vbs vbs vss 50f
-cw_vbb vbb vss 50f
-cw_vbp vbp vss 50f
+* wiring between the reference, the legs and the tile
+cw_vp vp vss 50f
+cw_chg chg vss 50f
+cw_sleep sleep vss 30f
+cw_vb1 vb1 vss 50f
+cw_bst bst vss 30f
+cw_vb2 vb2 vss 50f
+cw_rep rep vss 30f
+cw_vbbl vbb vss 30f
 
 .ends okatank_open

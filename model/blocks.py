@@ -135,7 +135,7 @@ FIT_MHZ = 200
 def stages(t1_path, t2_path):
     omega = 2 * np.pi * F_MODEL
     drive1 = at(rawfile.read(t1_path, ("v(t1)", "i(vt1)", "i(vt2)")))
-    names = ("v(t2)", "i(vt2)", "i(vt1)", "v(xdut.xchain.xsk.skin)", "v(xdut.skout)", "v(out)")
+    names = ("v(t2)", "i(vt2)", "i(vt1)", "v(xdut.xchain.xchan.xsk.skin)", "v(xdut.skout)", "v(out)")
     sweep = rawfile.read(t2_path, names)
     drive2 = at(sweep)
     y_t1 = -drive1["i(vt1)"] / drive1["v(t1)"]
@@ -145,7 +145,7 @@ def stages(t1_path, t2_path):
     frequency = np.real(sweep["frequency"])
     band = frequency <= FIT_MHZ * 1e6
     numerator, denominator = fit_rational(frequency[band],
-                                          sweep["v(xdut.skout)"][band] / sweep["v(xdut.xchain.xsk.skin)"][band], 2, 2)
+                                          sweep["v(xdut.skout)"][band] / sweep["v(xdut.xchain.xchan.xsk.skin)"][band], 2, 2)
     f_sk, q_sk = quadratic(denominator)
     f_zero, q_zero = quadratic(numerator)
     buffer_gain, buffer_pole = fit_rational(frequency[band], sweep["v(out)"][band] / sweep["v(xdut.skout)"][band], 0, 1)
@@ -156,7 +156,7 @@ def stages(t1_path, t2_path):
         gm3=complex(-drive1["i(vt2)"] / drive1["v(t1)"]),
         c_fb=-y_12.imag / omega,
         g_t2=y_t2.real, c_t2=y_t2.imag / omega,
-        h_cc=complex(drive2["v(xdut.xchain.xsk.skin)"] / drive2["v(t2)"]),
+        h_cc=complex(drive2["v(xdut.xchain.xchan.xsk.skin)"] / drive2["v(t2)"]),
         k_sk=numerator[0], f_sk=f_sk, q_sk=q_sk, f_zero=f_zero, q_zero=q_zero,
         k_buf=buffer_gain[0], f_buf=1e8 / buffer_pole[1],
     )

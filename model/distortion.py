@@ -111,9 +111,9 @@ def stage2(path, vdd):
 
 def followers(path):
     """Filter output against filter input, and buffer output against filter output (a dc sweep)."""
-    sweep = rawfile.read(path, ("i(i-sweep)", "v(xdut.xsk.skin)", "v(skout)", "v(out)"))
+    sweep = rawfile.read(path, ("i(i-sweep)", "v(xdut.xchan.xsk.skin)", "v(skout)", "v(out)"))
     curves = []
-    for x_name, y_name in (("v(xdut.xsk.skin)", "v(skout)"), ("v(skout)", "v(out)")):
+    for x_name, y_name in (("v(xdut.xchan.xsk.skin)", "v(skout)"), ("v(skout)", "v(out)")):
         x = np.real(sweep[x_name])
         y = np.real(sweep[y_name])
         x0 = operating_point(sweep, x_name)

@@ -24,22 +24,22 @@ def least_margin(drains):
     code, output = run("op", "op_devices", params=kit_models() + "".join(
         f".param {name}={value}\n" for name, value in drains.items()))
     assert code == 0, output[-2000:]
-    device = [line.split()[-1] for line in output.splitlines() if line.startswith("least margin at ")]
+    device = [line.split()[3:7:3] for line in output.splitlines() if line.startswith("least margin at ")]
     assert len(device) == 1, output[-2000:]
-    return figures(output, ["sat_margin_v"])["sat_margin_v"], device[0]
+    return figures(output, ["sat_margin_v"])["sat_margin_v"], tuple(device[0])
 
 
 def test_every_device_saturated():
     margin, device = least_margin({})
     # identical devices tie; the first of them in the list is named
-    assert device == "xcore.xlna.xm1"
+    assert device == ("xchan.xcore.xlna.xm1", "hi")
     # 1.2 V across each device, whose vdsat at 0.7 V overdrive is well under 1 V
     assert 0.3 < margin < 1.2
 
 
 @pytest.mark.parametrize("first, last, expected", [
-    (0.02, 0.3, "xcore.xlna.xm1"),
-    (0.3, 0.02, "xsk.xmcs"),
+    (0.02, 0.3, ("xchan.xcore.xlna.xm1", "hi")),
+    (0.3, 0.02, ("xchan.xsk.xmcs", "hi")),
 ])
 def test_deeper_triode_is_picked_in_either_order(first, last, expected):
     # the first device of the list is an nfet and the last a pfet, both below their vdsat, one far deeper
@@ -53,6 +53,17 @@ def test_triode_margin_tracks_vds():
     shallow, _ = least_margin({"vd_m3": 0.12})
     # vdsat does not depend on vds here, so the margin moves with vds one for one
     assert shallow - deep == pytest.approx(0.1, abs=0.01)
+
+
+def test_low_range_is_judged():
+    # M4 saturated with the pin high, 20 mV across it with the pin low: the low range's operating point
+    # must be read, and named
+    margin, device = least_margin({"m4_lo": 0.02})
+    assert device == ("xchan.xcore.xgain.xm4", "lo")
+    assert margin < -0.1
+    high_only, device = least_margin({"m4_lo": 1.25})
+    assert device == ("xchan.xcore.xlna.xm1", "hi")
+    assert high_only > 0.3
 
 
 def test_dead_bias_voids_the_run():

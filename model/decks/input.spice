@@ -21,7 +21,7 @@ vt1 t1 0 dc {vdd}
 vt2 t2 0 dc {vdd}
 
 * chip
-xdut g s t1 t2 out range vdd 0 okatank
+xdut g s t1 t2 out range vdd vdd 0 okatank
 cadc out 0 2p
 
 .control

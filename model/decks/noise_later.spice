@@ -16,7 +16,7 @@ xboard port g s t1b t2 vdd 0 okt_board
 vt1 t1 0 dc {vdd} ac 1
 
 * chip and its load
-xdut g s t1 t2 out range vdd 0 okatank
+xdut g s t1 t2 out range vdd vdd 0 okatank
 cadc out 0 2p
 
 .control

@@ -16,7 +16,7 @@ xboard port g s t1 t2b vdd 0 okt_board
 vt2 t2 0 dc {vdd}
 
 * chip
-xdut g s t1 t2 out range vdd 0 okatank
+xdut g s t1 t2 out range vdd vdd 0 okatank
 cadc out 0 2p
 
 .control

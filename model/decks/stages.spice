@@ -17,7 +17,7 @@ vt1 t1 0 dc {vdd} ac 1
 vt2 t2 0 dc {vdd} ac 0
 
 * chip and its load
-xdut g s t1 t2 out range vdd 0 okatank
+xdut g s t1 t2 out range vdd vdd 0 okatank
 cadc out 0 2p
 
 .control
@@ -40,10 +40,10 @@ write stage_t1_hi.raw v(t1) i(vt1) i(vt2)
 alter vt1 ac = 0
 alter vt2 ac = 1
 ac lin 200 5e6 1e9
-write stage_t2_hi.raw v(t2) i(vt2) i(vt1) v(xdut.xchain.xsk.skin) v(xdut.skout) v(out)
+write stage_t2_hi.raw v(t2) i(vt2) i(vt1) v(xdut.xchain.xchan.xsk.skin) v(xdut.skout) v(out)
 alter vrange dc = 0
 ac lin 200 5e6 1e9
-write stage_t2_lo.raw v(t2) i(vt2) i(vt1) v(xdut.xchain.xsk.skin) v(xdut.skout) v(out)
+write stage_t2_lo.raw v(t2) i(vt2) i(vt1) v(xdut.xchain.xchan.xsk.skin) v(xdut.skout) v(out)
 
 * tank 1 pin driven again in the low range, where stage 2 is degenerated
 alter vt2 ac = 0

@@ -24,7 +24,7 @@ vt2 t2 0 dc {vdd}
 
 * chain with the filter's bias line brought out, loop closed, 2 pF load; a dc current into that line
 * moves the filter's input, which follows it through the coupling's bias resistor
-xdut g s t1 t2 vbs skout skout out range vdd 0 okatank_open
+xdut g s t1 t2 vbs skout skout out range vdd vdd 0 okatank_open
 cadc out 0 2p
 isk 0 vbs dc 0
 
@@ -45,7 +45,7 @@ write sweep_stage1.raw v(g) i(vt1)
 
 * followers: filter and buffer outputs against the filter's input
 dc isk -200u 100u 1u
-write sweep_followers.raw v(xdut.xsk.skin) v(skout) v(out)
+write sweep_followers.raw v(xdut.xchan.xsk.skin) v(skout) v(out)
 
 * stage 2: tank 2 current against an 80 MHz swing of tank 1, in the low range of the two-tone record
 alter vrange dc = 0
