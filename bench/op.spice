@@ -42,7 +42,9 @@ foreach range hi lo
   let pass = pass + 1
   op
   let i_core = -i(vsup)*1e3
-  echo "i_core_${range}_ma = $&i_core"
+  if pass = 2
+    echo "i_core_lo_ma = $&i_core"
+  end
   if i_core < 3.4
     echo "error: core current $&i_core mA in the $range range, bias not running; no figures"
     quit 1
