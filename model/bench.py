@@ -30,9 +30,13 @@ class SimulationError(Exception):
     pass
 
 
-def top_level(path=ROOT / "ip" / "okatank.spice"):
-    """okatank.spice without its includes: the cells come from the netlist that signoff gives."""
-    lines = pathlib.Path(path).read_text().splitlines()
+# the levels above the listed cells, which signoff's netlist does not hold: the tile, then the chip
+LEVELS_ABOVE = (ROOT / "ip" / "okt_chan.spice", ROOT / "ip" / "okatank.spice")
+
+
+def top_level(paths=LEVELS_ABOVE):
+    """The levels above the cells without their includes: the cells come from the netlist that signoff gives."""
+    lines = [line for path in paths for line in pathlib.Path(path).read_text().splitlines()]
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
