@@ -1,7 +1,7 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/core.toml signoff/sk.toml signoff/buf.toml signoff/okatank.toml signoff/true.toml signoff/margins.toml
-BLOCKS := okt_lna okt_gain okt_bias okt_core okt_sk okt_buf
+BLOCKS := okt_lna okt_gain okt_rcv okt_core okt_sk okt_buf
 B ?= ac
 C ?= tt
 

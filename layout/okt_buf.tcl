@@ -15,6 +15,8 @@ set sink_fingers 22
 set filter_length 12.5
 set filter_segments 4
 set filter_cap 30
+set pulldown_w 0.42
+set pulldown_l 0.15
 
 # finger pitch of the generated devices at these lengths
 set follower_pitch 0.59
@@ -150,11 +152,53 @@ draw metal2 6.5 0.1 7.5 1.9
 draw via2 6.6 0.2 7.4 0.8
 draw via1 6.6 1.0 7.4 1.7
 
+# standby pull-downs in the band between the sink and the follower's well, under the capacitor: xsi on the
+# left from in, xso on the right from out, gates on one bar from the sleep pin on the left edge, sources
+# on a metal 1 line to a metal 2 drop on the vss rail right of the out bar
+set pd_y 13.4
+set pd_e [expr {$pulldown_l / 2.0 + 0.145}]
+set pd_mid [expr {$pd_y - 0.155}]
+set pd_gate [expr {$pd_y + 0.33}]
+set si_x 3.0
+set so_x 17.5
+set vss_y 10.0
+set sleep_y 11.3
+set sleep_x 10.0
+place xsi sky130_fd_pr__nfet_01v8 [expr {$si_x - 0.365}] [expr {$pd_y - 0.495}] \
+    w $pulldown_w l $pulldown_l nf 1 guard 0 topc 1 botc 0
+place xso sky130_fd_pr__nfet_01v8 [expr {$so_x - 0.365}] [expr {$pd_y - 0.495}] \
+    w $pulldown_w l $pulldown_l nf 1 guard 0 topc 1 botc 0
+select clear
+draw metal1 [expr {$si_x - 0.145}] [expr {$pd_gate - 0.115}] [expr {$so_x + 0.145}] [expr {$pd_gate + 0.115}]
+# sources down to the vss line, and the line to the rail
+draw metal1 [expr {$si_x + $pd_e - 0.115}] [expr {$vss_y - 0.2}] [expr {$si_x + $pd_e + 0.115}] [expr {$pd_mid}]
+draw metal1 [expr {$so_x - $pd_e - 0.115}] [expr {$vss_y - 0.2}] [expr {$so_x - $pd_e + 0.115}] [expr {$pd_mid}]
+draw metal1 [expr {$si_x}] [expr {$vss_y - 0.2}] 22.9 [expr {$vss_y + 0.2}]
+via 22.45 [expr {$vss_y - 0.15}] 22.75 [expr {$vss_y + 0.15}]
+via 22.45 0.85 22.75 1.15
+draw metal2 22.3 0.8 22.9 [expr {$vss_y + 0.2}]
+# xsi's drain left to a metal 2 drop up to the in pin
+draw metal1 0.15 [expr {$pd_mid - 0.115}] [expr {$si_x - $pd_e}] [expr {$pd_mid + 0.115}]
+draw metal1 0.15 [expr {$pd_mid - 0.3}] 0.75 [expr {$pd_mid + 0.3}]
+draw via1 0.32 [expr {$pd_mid - 0.13}] 0.58 [expr {$pd_mid + 0.13}]
+draw metal2 0.1 [expr {$pd_mid - 0.3}] 0.8 [expr {$in_y - 0.5}]
+# xso's drain right onto the out bar
+draw metal1 [expr {$so_x + $pd_e}] [expr {$pd_mid - 0.115}] 20.9 [expr {$pd_mid + 0.115}]
+draw metal1 20.1 [expr {$pd_mid - 0.3}] 20.9 [expr {$pd_mid + 0.3}]
+draw via1 20.37 [expr {$pd_mid - 0.13}] 20.63 [expr {$pd_mid + 0.13}]
+# the gate bar to the sleep pin
+draw metal1 [expr {$sleep_x - 0.3}] [expr {$pd_gate - 0.3}] [expr {$sleep_x + 0.3}] [expr {$pd_gate + 0.3}]
+draw via1 [expr {$sleep_x - 0.13}] [expr {$pd_gate - 0.13}] [expr {$sleep_x + 0.13}] [expr {$pd_gate + 0.13}]
+draw metal2 [expr {$sleep_x - 0.3}] [expr {$sleep_y - 0.3}] [expr {$sleep_x + 0.3}] [expr {$pd_gate + 0.3}]
+draw metal2 0 [expr {$sleep_y - 0.3}] [expr {$sleep_x + 0.3}] [expr {$sleep_y + 0.3}]
+draw metal2 0 [expr {$sleep_y - 0.6}] 1.0 [expr {$sleep_y + 0.6}]
+
 # ports in schematic order
 ports [list \
         in metal2 0 [expr {$in_y - 0.6}] 1.0 [expr {$in_y + 0.6}] \
         out metal2 [expr {$width - 1.0}] $out_bottom $width $out_top \
         vb metal2 [expr {$vb_x - 1.0}] 0 [expr {$vb_x + 1.0}] 2.0 \
+        sleep metal2 0 [expr {$sleep_y - 0.6}] 1.0 [expr {$sleep_y + 0.6}] \
         vdd metal1 0 [expr {$height - $rail}] $width $height \
         vss metal1 0 0 $width $rail]
 

@@ -8,17 +8,17 @@ select area
 delete
 select clear
 
-# floorplan: bias along the bottom, the input stage and the gain stage above a wiring channel
+# floorplan: the bias receivers at the bottom left, on the vss spine, the input stage and the gain stage
+# above a wiring channel; okt_rcv's script leaves its size and its pins' places beside its cell
+source okt_rcv_pins.tcl
 set channel 12.0
-set bias_height 44.3
-set row [expr {$bias_height + $channel}]
+set row [expr {$rcv_height + $channel}]
 set lna_x 6.5
 set gain_x 184.31
 set lna_width 170.0
 set lna_height 109.0
 set gain_width 102.2
 set gain_height 68.0
-set bias_width 243.4
 set rail 5.0
 set spine_left -6.0
 set spine_right 295.0
@@ -51,36 +51,48 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # blocks
-place okt_bias xbias 0 0
+place okt_rcv xrcv 0 0
 place okt_lna xlna $lna_x $row
 place okt_gain xgain $gain_x $row
 
-# chg and vb2 run straight across the channel; vb1 jogs on metal 1 inside it
-rect metal2 9.2 $bias_height 11.2 $row
-rect metal2 184.61 $bias_height 186.61 $row
+# chg, vb2 and vb1 leave the receivers' top edge and jog on metal 1 inside the channel to the stages'
+# pins: vb1 last, a short jog to the reference at the centre of M1's row, vb2 lowest, under vb1's jog
 set lna_vb [expr {$lna_x + 55.8}]
-set jog [expr {$bias_height + $channel / 2.0}]
-rect metal2 [expr {$lna_vb - 1.0}] [expr {$jog - 1.0}] [expr {$lna_vb + 1.0}] $row
-rect metal2 88.61 $bias_height 90.61 [expr {$jog + 1.0}]
-rect metal1 [expr {$lna_vb - 1.0}] [expr {$jog - 1.0}] 90.61 [expr {$jog + 1.0}]
+set lna_chg [expr {$lna_x + 3.7}]
+set gain_vb [expr {$gain_x + 1.3}]
+set low_jog [expr {$rcv_height + 3.5}]
+set jog [expr {$rcv_height + 8.0}]
+proc jog {x1 x2 y} {
+    global rcv_height row
+    rect metal2 [expr {$x1 - 1.0}] $rcv_height [expr {$x1 + 1.0}] [expr {$y + 1.0}]
+    rect metal1 [expr {min($x1, $x2) - 1.0}] [expr {$y - 1.0}] [expr {max($x1, $x2) + 1.0}] [expr {$y + 1.0}]
+    rect metal2 [expr {$x2 - 1.0}] [expr {$y - 1.0}] [expr {$x2 + 1.0}] $row
+}
+jog $rcv_pin(chg) $lna_chg $low_jog
+via1 $rcv_pin(chg) $low_jog
+via1 $lna_chg $low_jog
+jog $rcv_pin(vb2) $gain_vb $low_jog
+via1 $rcv_pin(vb2) $low_jog
+via1 $gain_vb $low_jog
+jog $rcv_pin(vb1) $lna_vb $jog
 via1 $lna_vb $jog
-via1 89.61 $jog
+via1 $rcv_pin(vb1) $jog
 
 # t1 from the cascode to the coupling capacitor, across the gap between the stages
 set t1_low [expr {$row + 24.0}]
 set t1_high [expr {$row + 26.0}]
 rect metal2 [expr {$lna_x + $lna_width}] $t1_low $gain_x $t1_high
 
-# vss: the input stage's rail and the bias rail on a spine down the left side
+# vss: the input stage's rail and the receivers' rail on a spine down the left side
 rect metal1 $spine_left $row $lna_x [expr {$row + $rail}]
-rect metal1 $spine_left 0 0 $rail
+rect metal1 $spine_left 0 0 $rcv_rail
 rect metal1 $spine_left 0 [expr {$spine_left + $rail}] [expr {$row + $rail}]
 
 # stage 2's return on its own: from the gain stage's metal 3 sheet along the channel and under the input
 # stage's rail on metals 3 to 5, then down the spine to the pin's middle, so that the input stage's rail
 # and the reference's tap on it carry only the input stage's own current
 set pin_middle [expr {($row + $rail) / 2.0}]
-set return_low [expr {$bias_height + 0.3}]
+set return_low [expr {$rcv_height + 0.3}]
 set return_high [expr {$row + 6.0}]
 set return_right [expr {$gain_x + 53.08}]
 foreach layer {metal3 metal4 metal5} {
@@ -104,13 +116,13 @@ for {set x [expr {$gain_x + 3.4}]} {$x < $return_right - 3.0} {set x [expr {$x +
 
 # vdd: every block's top rail to a spine on the right side
 set spine_width 5.0
-set bias_vdd [expr {$bias_height - $rail}]
+set rcv_vdd [expr {$rcv_height - $rcv_rail}]
 set gain_vdd [expr {$row + $gain_height - $rail}]
 set lna_vdd [expr {$row + $lna_height - $rail}]
-rect metal1 $bias_width $bias_vdd [expr {$spine_right + $spine_width}] $bias_height
+rect metal1 $rcv_width $rcv_vdd [expr {$spine_right + $spine_width}] $rcv_height
 rect metal1 [expr {$gain_x + $gain_width}] $gain_vdd [expr {$spine_right + $spine_width}] [expr {$row + $gain_height}]
 rect metal1 [expr {$lna_x + $lna_width}] $lna_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
-rect metal1 $spine_right $bias_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
+rect metal1 $spine_right $rcv_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
 
 # both tanks' capacitors to the spine on metal 3: tank 2's bottom plates out at the gain stage's right
 # edge, tank 1's over the gain stage, then down onto the spine along its length
@@ -132,13 +144,16 @@ pin t1 metal2 [expr {$lna_x + $lna_width}] $t1_low $gain_x $t1_high 3
 set gain_right [expr {$gain_x + $gain_width}]
 pin t2 metal2 [expr {$gain_right - 1.4}] [expr {$row + 7.0}] $gain_right [expr {$row + 9.0}] 4
 pin range metal2 [expr {$gain_right - 1.4}] [expr {$row + 19.0}] $gain_right [expr {$row + 21.0}] 5
-pin vbs metal2 133.99 0 135.99 2.0 6
-pin vbb metal2 136.59 0 138.59 2.0 7
-pin vbp metal2 139.19 0 141.19 2.0 8
-pin vdd metal1 $spine_right $bias_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}] 9
-pin vss metal1 $spine_left 0 [expr {$spine_left + $rail}] [expr {$row + $rail}] 10
+set k 6
+foreach net {vb1 bst vb2 vbb rep vbs vbp chg sleep} {
+    pin $net metal2 [expr {$rcv_pin($net) - 1.0}] 0 [expr {$rcv_pin($net) + 1.0}] 2.0 $k
+    incr k
+}
+pin vdd metal1 $spine_right $rcv_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}] 15
+pin vss metal1 $spine_left 0 [expr {$spine_left + $rail}] [expr {$row + $rail}] 16
 
 # the blocks' cells stay as their own scripts wrote them
+puts "okt_core size [format %.2f [expr {$spine_right + $spine_width - $spine_left}]] x [format %.2f [expr {$row + $lna_height}]]"
 save okt_core
 cd $root
 quit -noprompt
