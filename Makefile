@@ -1,7 +1,7 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS := signoff/core.toml signoff/sk.toml signoff/buf.toml signoff/okatank.toml signoff/true.toml signoff/margins.toml
-BLOCKS := okt_lna okt_gain okt_rcv okt_core okt_sk okt_buf
+CONFIGS := signoff/bias.toml signoff/core.toml signoff/sk.toml signoff/buf.toml signoff/okatank.toml signoff/true.toml signoff/margins.toml
+BLOCKS := okt_ref okt_leg okt_lna okt_gain okt_rcv okt_core okt_sk okt_buf
 B ?= ac
 C ?= tt
 
@@ -16,8 +16,9 @@ unit:
 signoff: layout true
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the core's blocks, the core that places them, then the filter and the buffer beside it; a block whose
-# script stops short leaves no cell behind, so the check below fails the build
+# the shared reference and one channel's legs, the core's blocks, the core that places them, then the
+# filter and the buffer beside it; a block whose script stops short leaves no cell behind, so the check
+# below fails the build
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
@@ -28,7 +29,7 @@ layout:
 
 # netlists with the MIMs' metal4-to-metal3 overlap taken out, which Magic counts twice:
 # one word a drawn cell, CELL:its configuration
-TRUE_CELLS := okt_core:signoff/core.toml okt_sk:signoff/sk.toml okt_buf:signoff/buf.toml
+TRUE_CELLS := okt_ref:signoff/bias.toml okt_core:signoff/core.toml okt_sk:signoff/sk.toml okt_buf:signoff/buf.toml
 true: layout
 	rm -rf build/true
 	mkdir -p build/true
@@ -66,7 +67,9 @@ plots: true
 	$(PYTHON) tools/plots.py
 	$(PYTHON) tools/layout_png.py okt_core
 	$(PYTHON) tools/layout_png.py okt_sk --width 900 --height 450
-	$(PYTHON) tools/layout_png.py okt_core okt_sk okt_buf --name okatank_channel --width 1200 --height 450
+	signoff extract signoff/bias.toml okt_leg
+	$(PYTHON) tools/layout_png.py okt_ref okt_leg --name okt_bias_pair --width 1200 --height 300
+	$(PYTHON) tools/layout_png.py okt_ref okt_leg okt_core okt_sk okt_buf --name okatank_channel --width 1500 --height 450
 
 # the main job: the whole chain's transient at the typical corner
 chain:

@@ -115,6 +115,7 @@ drop vbs $r5_x [expr {$r5_y + [res_ends $r5_l]}]
 set width [expr {$r5_x + 2.0}]
 
 draw_tracks
+crossings
 rails $width $height
 box values 0um 0um [snapped $width]um [snapped $rail]um
 label vss c metal1

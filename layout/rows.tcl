@@ -29,6 +29,63 @@ proc drop {net x y {start m1}} {
     rect m2 [expr {$x - 0.13}] [expr {min($y, $yt)}] [expr {$x + 0.13}] [expr {max($y, $yt)}]
     via1 $x $yt
     lappend ends($net) $x
+    foreach b [drop_boxes $net $x $y $start] {m2box {*}$b}
+}
+
+# the metal 2 that a drop draws: its line, and the pads of its vias
+proc drop_boxes {net x y {start m1}} {
+    global track
+    set yt $track($net)
+    set out [list [list $net [expr {$x - 0.13}] [expr {min($y, $yt)}] [expr {$x + 0.13}] [expr {max($y, $yt)}]]]
+    lappend out [list $net [expr {$x - 0.16}] [expr {$yt - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}]]
+    if {$start eq "m1"} {lappend out [list $net [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]]}
+    return $out
+}
+
+# metal 2 of each net as drawn, and the pairs of nets closer than the spacing rule, which the script
+# prints for its author: LVS names the nets that touch, this says where
+set m2boxes {}
+proc m2box {net x1 y1 x2 y2} {
+    global m2boxes
+    lappend m2boxes [list $net $x1 $y1 $x2 $y2]
+}
+proc near {a b} {
+    lassign $a na ax1 ay1 ax2 ay2
+    lassign $b nb bx1 by1 bx2 by2
+    set gx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set gy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    if {$gx > 0 && $gy > 0} {
+        set gap [expr {hypot($gx, $gy)}]
+    } else {
+        set gap [expr {max($gx, $gy)}]
+    }
+    # two nets must keep the spacing; one net's pieces may also touch
+    if {$na eq $nb} {return [expr {$gap > 0.001 && $gap < 0.139}]}
+    return [expr {$gap < 0.139}]
+}
+proc crossings {} {
+    global m2boxes
+    set n [llength $m2boxes]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            if {[near [lindex $m2boxes $i] [lindex $m2boxes $j]]} {
+                lassign [lindex $m2boxes $i] a ax ay
+                lassign [lindex $m2boxes $j] b bx by
+                puts "crossing: $a at [format %.2f $ax],[format %.2f $ay] and $b at [format %.2f $bx],[format %.2f $by]"
+            }
+        }
+    }
+}
+
+# whether metal 2 boxes to be drawn keep clear of every other net's metal 2 drawn so far
+proc clear {boxes} {
+    global m2boxes
+    foreach b $boxes {
+        foreach o $m2boxes {
+            if {[near $b $o]} {return 0}
+        }
+    }
+    return 1
 }
 
 # a generated device with its own origin at x y
@@ -55,32 +112,51 @@ proc pfet {name w l x yt} {
         w $w l $l nf 1 guard 0 topc 0 botc 1
 }
 
-# nfet unit wired to the channel: drain left, source right; returns the x where the next device may start
+# nfet unit wired to the channel: drain left, source right
 proc nwire {x yb w l d g s} {
     global rail
     set e [expr {$l / 2.0 + 0.145}]
     set yg [expr {$yb + $w + 0.275}]
-    set ym [expr {$yb + $w / 2.0}]
     if {$s eq "vss"} {
-        drop $d [expr {$x - $e}] $ym
         rect m1 [expr {$x + $e - 0.115}] [expr {$rail - 0.2}] [expr {$x + $e + 0.115}] [expr {$yb + 0.2}]
         set xg [expr {$x + $e}]
     } else {
-        drop $d [expr {$x - $e}] [expr {$ym + 0.6}]
-        drop $s [expr {$x + $e}] [expr {$ym - 0.6}]
         set xg [expr {$x + $e + 0.6}]
     }
     rect m1 [expr {$x - 0.1}] [expr {$yg - 0.115}] [expr {$xg + 0.16}] [expr {$yg + 0.115}]
-    drop $g $xg [expr {$yg + 0.1}]
+    foreach one [nfet_drops $x $yb $w $l $d $g $s] {drop {*}$one}
 }
 
-# a row of nfets from cx, each {name kind w l drain gate source}; returns the row's right end
+# the drops of an nfet unit: drain, source unless on vss, and gate
+proc nfet_drops {x yb w l d g s} {
+    set e [expr {$l / 2.0 + 0.145}]
+    set yg [expr {$yb + $w + 0.275}]
+    set ym [expr {$yb + $w / 2.0}]
+    if {$s eq "vss"} {
+        return [list [list $d [expr {$x - $e}] $ym] [list $g [expr {$x + $e}] [expr {$yg + 0.1}]]]
+    }
+    # at short lengths the two strips' vias sit apart in height
+    set dy [expr {$l < 0.5 ? 0.6 : 0.0}]
+    return [list [list $d [expr {$x - $e}] [expr {$ym + $dy}]] [list $s [expr {$x + $e}] [expr {$ym - $dy}]] \
+                 [list $g [expr {$x + $e + 0.6}] [expr {$yg + 0.1}]]]
+}
+
+# a row of nfets from cx, each {name kind w l drain gate source}, each moved right until its drops keep
+# clear of the metal 2 already drawn; low-vt devices keep their implant clear of the others. Returns the
+# row's right end
 proc nfet_row {cx yb devices} {
     foreach {name kind w l d g s} $devices {
-        set x [expr {$cx + $l / 2.0 + 0.29}]
+        set lvt [string match *lvt $kind]
+        set x [expr {$cx + $l / 2.0 + 0.29 + ($lvt ? 0.5 : 0.0)}]
+        while {1} {
+            set boxes {}
+            foreach drop [nfet_drops $x $yb $w $l $d $g $s] {lappend boxes {*}[drop_boxes {*}$drop]}
+            if {[clear $boxes]} break
+            set x [expr {$x + 0.05}]
+        }
         nfet $name $kind $w $l $x $yb
         nwire $x $yb $w $l $d $g $s
-        set cx [expr {$x + $l / 2.0 + 0.29 + 1.0}]
+        set cx [expr {$x + $l / 2.0 + 0.29 + 1.0 + ($lvt ? 0.5 : 0.0)}]
         if {$s ne "vss"} {set cx [expr {$cx + 0.6}]}
     }
     return $cx
@@ -153,6 +229,9 @@ proc bottom_pin {net x index} {
     rect m2 [expr {$x - 0.13}] [expr {$rail + 0.5}] [expr {$x + 0.13}] $track($net)
     via1 $x $track($net)
     lappend ends($net) $x
+    m2box $net [expr {$x - 1.0}] 0 [expr {$x + 1.0}] [expr {$rail + 0.5}]
+    m2box $net [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $track($net)
+    m2box $net [expr {$x - 0.16}] [expr {$track($net) - 0.16}] [expr {$x + 0.16}] [expr {$track($net) + 0.16}]
 }
 
 # a net up from its track to a 2 um metal 2 tab on the top edge, labelled as a port when index is given
@@ -160,6 +239,8 @@ proc top_pin {net x height {index ""}} {
     global row_p_top track
     rect m2 [expr {$x - 0.13}] $track($net) [expr {$x + 0.13}] [expr {$row_p_top + 0.5}]
     rect m2 [expr {$x - 1.0}] [expr {$row_p_top + 0.5}] [expr {$x + 1.0}] $height
+    m2box $net [expr {$x - 0.13}] $track($net) [expr {$x + 0.13}] $height
+    m2box $net [expr {$x - 1.0}] [expr {$row_p_top + 0.5}] [expr {$x + 1.0}] $height
     if {$index ne ""} {
         box [snapped [expr {$x - 1.0}]]um [snapped [expr {$height - 2.0}]]um [snapped [expr {$x + 1.0}]]um [snapped $height]um
         label $net c metal2
@@ -191,8 +272,20 @@ proc top_plate {net c cy size} {
     rect m3 [expr {$xi - 0.25}] [expr {$cy - 1.2}] [expr {$xi + 0.25}] [expr {$cy + 0.8}]
     rect via3 [expr {$xi - 0.2}] [expr {$cy + 0.1}] [expr {$xi + 0.2}] [expr {$cy + 0.5}]
     rect m2 [expr {$xi - 0.25}] [expr {$cy - 1.2}] [expr {$xi + 0.25}] [expr {$cy - 0.5}]
+    m2box $net [expr {$xi - 0.25}] [expr {$cy - 1.2}] [expr {$xi + 0.25}] [expr {$cy - 0.5}]
     rect via2 [expr {$xi - 0.2}] [expr {$cy - 1.1}] [expr {$xi + 0.2}] [expr {$cy - 0.7}]
     drop $net $xi [expr {$cy - 0.9}] m2
+}
+
+# a top plate's metal 4 bar ends at an island at xi, whose cuts take it down to a drop to the net's track
+proc island {net xi ybar} {
+    rect m4 [expr {$xi - 0.3}] $ybar [expr {$xi + 0.3}] [expr {$ybar + 0.6}]
+    rect via3 [expr {$xi - 0.2}] [expr {$ybar + 0.1}] [expr {$xi + 0.2}] [expr {$ybar + 0.5}]
+    rect m3 [expr {$xi - 0.25}] [expr {$ybar - 0.8}] [expr {$xi + 0.25}] [expr {$ybar + 0.6}]
+    rect via2 [expr {$xi - 0.2}] [expr {$ybar - 0.7}] [expr {$xi + 0.2}] [expr {$ybar - 0.3}]
+    rect m2 [expr {$xi - 0.25}] [expr {$ybar - 0.8}] [expr {$xi + 0.25}] [expr {$ybar - 0.2}]
+    m2box $net [expr {$xi - 0.25}] [expr {$ybar - 0.8}] [expr {$xi + 0.25}] [expr {$ybar - 0.2}]
+    drop $net $xi [expr {$ybar - 0.5}] m2
 }
 
 # mim bottom plate down to the vss rail at x, a met3 tab with its cuts inside the rail
@@ -201,6 +294,7 @@ proc bottom_plate {x cy size} {
     set yb [expr {$cy - $size / 2.0 - 0.2}]
     rect m3 [expr {$x - 1.0}] 0.2 [expr {$x + 1.0}] [expr {$yb + 0.5}]
     rect m2 [expr {$x - 0.5}] 0.2 [expr {$x + 0.5}] [expr {$rail - 0.2}]
+    m2box vss [expr {$x - 0.5}] 0.2 [expr {$x + 0.5}] [expr {$rail - 0.2}]
     rect via2 [expr {$x - 0.4}] 0.3 [expr {$x + 0.4}] [expr {$rail / 2.0 - 0.2}]
     rect via1 [expr {$x - 0.37}] [expr {$rail / 2.0 + 0.1}] [expr {$x + 0.37}] [expr {$rail - 0.4}]
 }

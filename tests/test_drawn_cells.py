@@ -55,7 +55,7 @@ def differences(config, reference):
 
 
 def test_reference_draws_the_channel():
-    assert set(drawn(load(REFERENCE))) == {"okt_core", "okt_sk", "okt_buf"}
+    assert set(drawn(load(REFERENCE))) == {"okt_ref", "okt_leg", "okt_core", "okt_sk", "okt_buf"}
 
 
 @pytest.mark.parametrize("path", [path for path in channel_configurations() if path not in SCHEMATIC])
