@@ -23,8 +23,8 @@ xprange range rangei vdd vss okt_pad_range
 xpen en eni vdd vss okt_pad_range
 
 * shared reference and this channel's legs
-xref eni vp chg sleep vdd vss okt_ref
-xleg vp chg vb1 bst vb2 vbb rep vdd vss okt_leg
+xref eni vp chg wk sleep vdd vss okt_ref
+xleg vp wk vb1 bst vb2 vbb rep vdd vss okt_leg
 
 * the channel's tile
 xchan gi si t1i t2i skout fb out rangei vb1 bst vb2 vbb rep vbs chg sleep vdd vss okt_chan
@@ -32,6 +32,7 @@ xchan gi si t1i t2i skout fb out rangei vb1 bst vb2 vbb rep vbs chg sleep vdd vs
 * wiring between the reference, the legs and the tile
 cw_vp vp vss 50f
 cw_chg chg vss 50f
+cw_wk wk vss 30f
 cw_sleep sleep vss 30f
 cw_vb1 vb1 vss 50f
 cw_bst bst vss 30f

@@ -7,6 +7,6 @@
 * input stage, gain stage, and the bias receivers that turn the legs' currents into their lines
 xlna g s t1 vb1 chg vdd vss okt_lna
 xgain t1 t2 range vb2 vdd vss okt_gain
-xrcv vb1 bst vb2 vbb vbp rep vbs chg sleep vdd vss okt_rcv
+xrcv vb1 bst vb2 vbb vbp rep vbs sleep vdd vss okt_rcv
 
 .ends okt_core

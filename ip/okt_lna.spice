@@ -21,7 +21,7 @@ xcgs12 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=26.4 $ trimmed for the wider m1
 
 * gate bias and fast charge
 xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=9.6 $ 10k: 10 us with the 1n dc block, so a slow supply ramp leaves m1 settled; 0.05 dB of nf
-xmsw vb chg g vss sky130_fd_pr__nfet_01v8_lvt w=40 nf=8 l=0.35 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ low vt so that the body can stay on vss at ss 1.62 V -40 C
+xmsw vb chg g vss sky130_fd_pr__nfet_01v8_lvt w=120 nf=24 l=0.35 ad=18.12 as=18.12 pd=132.2 ps=132.2 $ low vt so that the body can stay on vss at ss 1.62 V -40 C; 120 um, 10 to 26 ohm while the block charges, so that the vb1 diodes set the wake's final approach
 
 * tank 1
 xr1a t1 r1m vss sky130_fd_pr__res_high_po w=5.73 l=3 $ two 245 ohm units: stage 1 gain keeps later noise small

@@ -1,12 +1,11 @@
-.subckt okt_rcv vb1 bst vb2 vbb vbp rep vbs chg sleep vdd vss
+.subckt okt_rcv vb1 bst vb2 vbb vbp rep vbs sleep vdd vss
 
 * The tile's bias receivers: the legs' currents arrive on high-impedance lines and become the tile's
 * bias voltages here, on the tile's own vss and vdd. vb1's diode sits in the input stage beside M1.
 * With the legs off every line falls to a rail and nothing here draws current; sleep holds vb1 at vss.
 
-* vb1 boost sink and switch
-xnb bst vb1 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 8/25 of the vb1 diode, same density as the legs' pair
-xsb bst chg vb1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ carries only the difference
+* vb1 boost sink, its switch in the leg
+xnb bst vb1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2 $ 8x the vb1 diode, as the boost is 8x the vb1 leg
 
 * standby: vb1 to vss, and with chg high M1's gate and the input dc block with it, so that M1 stops at
 * once instead of running on the block's charge for tens of microseconds
