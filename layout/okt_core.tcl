@@ -8,8 +8,8 @@ select area
 delete
 select clear
 
-# floorplan: the bias receivers at the bottom left, on the vss spine, the input stage and the gain stage
-# above a wiring channel; okt_rcv's script leaves its size and its pins' places beside its cell
+# floorplan: the bias receivers at the bottom left, the input stage and the gain stage above a wiring
+# channel; okt_rcv's script leaves its size and its pins' places beside its cell
 source okt_rcv_pins.tcl
 set channel 12.0
 set row [expr {$rcv_height + $channel}]
@@ -51,14 +51,17 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # blocks
-place okt_rcv xrcv 0 0
+# the receivers start right of chg's straight line from the bottom edge to the input stage's chg pin
+set lna_chg [expr {$lna_x + 3.7}]
+set rcv_x [expr {$lna_chg + 1.5}]
+foreach net [array names rcv_pin] {set rcv_pin($net) [expr {$rcv_x + $rcv_pin($net)}]}
+place okt_rcv xrcv $rcv_x 0
 place okt_lna xlna $lna_x $row
 place okt_gain xgain $gain_x $row
 
-# chg, vb2 and vb1 leave the receivers' top edge and jog on metal 1 inside the channel to the stages'
-# pins: vb1 last, a short jog to the reference at the centre of M1's row, vb2 lowest, under vb1's jog
+# vb1 and vb2 leave the receivers' top edge and jog on metal 1 inside the channel to the stages' pins:
+# vb1 a short jog back to the reference at the centre of M1's row, vb2 lower, on to the gain stage
 set lna_vb [expr {$lna_x + 55.8}]
-set lna_chg [expr {$lna_x + 3.7}]
 set gain_vb [expr {$gain_x + 1.3}]
 set low_jog [expr {$rcv_height + 3.5}]
 set jog [expr {$rcv_height + 8.0}]
@@ -68,9 +71,7 @@ proc jog {x1 x2 y} {
     rect metal1 [expr {min($x1, $x2) - 1.0}] [expr {$y - 1.0}] [expr {max($x1, $x2) + 1.0}] [expr {$y + 1.0}]
     rect metal2 [expr {$x2 - 1.0}] [expr {$y - 1.0}] [expr {$x2 + 1.0}] $row
 }
-jog $rcv_pin(chg) $lna_chg $low_jog
-via1 $rcv_pin(chg) $low_jog
-via1 $lna_chg $low_jog
+rect metal2 [expr {$lna_chg - 1.0}] 0 [expr {$lna_chg + 1.0}] $row
 jog $rcv_pin(vb2) $gain_vb $low_jog
 via1 $rcv_pin(vb2) $low_jog
 via1 $gain_vb $low_jog
@@ -85,7 +86,7 @@ rect metal2 [expr {$lna_x + $lna_width}] $t1_low $gain_x $t1_high
 
 # vss: the input stage's rail and the receivers' rail on a spine down the left side
 rect metal1 $spine_left $row $lna_x [expr {$row + $rail}]
-rect metal1 $spine_left 0 0 $rcv_rail
+rect metal1 $spine_left 0 $rcv_x $rcv_rail
 rect metal1 $spine_left 0 [expr {$spine_left + $rail}] [expr {$row + $rail}]
 
 # stage 2's return on its own: from the gain stage's metal 3 sheet along the channel and under the input
@@ -119,7 +120,7 @@ set spine_width 5.0
 set rcv_vdd [expr {$rcv_height - $rcv_rail}]
 set gain_vdd [expr {$row + $gain_height - $rail}]
 set lna_vdd [expr {$row + $lna_height - $rail}]
-rect metal1 $rcv_width $rcv_vdd [expr {$spine_right + $spine_width}] $rcv_height
+rect metal1 [expr {$rcv_x + $rcv_width}] $rcv_vdd [expr {$spine_right + $spine_width}] $rcv_height
 rect metal1 [expr {$gain_x + $gain_width}] $gain_vdd [expr {$spine_right + $spine_width}] [expr {$row + $gain_height}]
 rect metal1 [expr {$lna_x + $lna_width}] $lna_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
 rect metal1 $spine_right $rcv_vdd [expr {$spine_right + $spine_width}] [expr {$row + $lna_height}]
@@ -144,6 +145,7 @@ pin t1 metal2 [expr {$lna_x + $lna_width}] $t1_low $gain_x $t1_high 3
 set gain_right [expr {$gain_x + $gain_width}]
 pin t2 metal2 [expr {$gain_right - 1.4}] [expr {$row + 7.0}] $gain_right [expr {$row + 9.0}] 4
 pin range metal2 [expr {$gain_right - 1.4}] [expr {$row + 19.0}] $gain_right [expr {$row + 21.0}] 5
+set rcv_pin(chg) $lna_chg
 set k 6
 foreach net {vb1 bst vb2 vbb rep vbs vbp chg sleep} {
     pin $net metal2 [expr {$rcv_pin($net) - 1.0}] 0 [expr {$rcv_pin($net) + 1.0}] 2.0 $k

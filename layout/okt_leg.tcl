@@ -9,10 +9,16 @@ snap internal
 set mirror_w 8.0
 set mirror_l 1.0
 set vb1_fingers 25
-set boost_fingers 8
+set boost_fingers 200
 set vb2_fingers 7
 set vbb_fingers 7
 set rep_fingers 6
+# the boost's fingers go in bands of this many above the other legs' row
+set band_fingers 50
+# the boost's switch onto vb1, in units of one finger
+set switch_w 5.0
+set switch_l 0.15
+set switch_units 16
 # the boost's gate switches
 set pass_w 2.0
 set pass_l 0.15
@@ -21,38 +27,32 @@ set pullup_l 0.15
 
 # ports in schematic order
 set k 1
-foreach port {vp chg vb1 bst vb2 vbb rep vdd vss} {
+foreach port {vp wk vb1 bst vb2 vbb rep vdd vss} {
     set port_index($port) $k
     incr k
 }
 
-# frame: the boost's pass gate over the vss rail, the channel's tracks, the mirror row under the vdd rail
+# frame: the switches over the vss rail, the channel's tracks, the mirror row under the first vdd rail, and
+# the boost's bands above it, each under a rail of its own
 set rail 3.0
 set row_n_bottom [expr {$rail + 0.6}]
-set nets {vp vpb chg vb1 bst vb2 vbb rep}
-set track_y0 [expr {$row_n_bottom + $pass_w + 2.4}]
+set nets {vp vpb wk vb1 bst vb2 vbb rep}
+set track_y0 [expr {$row_n_bottom + $switch_w + 2.4}]
 set track_pitch 0.7
 tracks $nets $track_y0 $track_pitch
 set row_p_top [expr {$track_y0 + ([llength $nets] - 1) * $track_pitch + 3.0 + $mirror_w}]
-set height [expr {$row_p_top + 0.5 + $rail}]
+set mirror_top [expr {$row_p_top + 0.5 + $rail}]
 
-# the inputs' pins at the left end
-set pin(vp) 2.0
-set pin(chg) 4.6
-
-# boost gate: the pass gate joins vpb to vp while chg is high, the pull-up holds vpb at vdd while it is low
-set n_right [nfet_row 6.0 $row_n_bottom [list xpbg nfet_01v8 $pass_w $pass_l vpb chg vp]]
-set well_left 7.0
-set cx [pfet_row [expr {$well_left + 1.4}] [list xpbu $pullup_w $pullup_l vpb chg]]
-
-# mirror row, one finger a unit, dummies at both ends and after the boost
+# mirror row: the boost gate's pull-up, then one finger a unit, dummies at both ends
+set well_left 1.0
+set cx [pfet_row [expr {$well_left + 1.4}] [list xpbu $pullup_w $pullup_l vpb wk]]
 set mirror_pitch 2.0
-set groups [list dummy 1 vb1 $vb1_fingers gap 1 bst $boost_fingers dummy 1 \
-    vb2 $vb2_fingers vbb $vbb_fingers rep $rep_fingers dummy 1]
+set groups [list dummy 1 vb1 $vb1_fingers dummy 1 vb2 $vb2_fingers vbb $vbb_fingers rep $rep_fingers dummy 1]
 set p_yb [expr {$row_p_top - $mirror_w}]
 set p_yg [expr {$p_yb - 0.32}]
 set p_ym [expr {$row_p_top - $mirror_w / 2.0}]
 set x [expr {$cx + 1.0}]
+set mirror_left $x
 set unit 0
 set e [expr {$mirror_l / 2.0 + 0.145}]
 set run_net ""
@@ -66,23 +66,25 @@ proc close_run {} {
     set run_net ""
 }
 
+# a dummy finger: both strips on vdd, its gate tied to its source
+proc dummy {x yt p_yb p_yg} {
+    global e
+    rect m1 [expr {$x - $e - 0.115}] [expr {$yt - 0.2}] [expr {$x - $e + 0.115}] [expr {$yt + 0.7}]
+    rect m1 [expr {$x + $e - 0.115}] [expr {$p_yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$p_yb + 0.2}]
+    rect m1 [expr {$x - 0.48}] [expr {$p_yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$p_yg + 0.115}]
+}
+
 foreach {group count} $groups {
-    if {$group eq "gap"} {set x [expr {$x + $mirror_pitch}]; continue}
-    set gate vp
-    if {$group eq "bst"} {set gate vpb}
-    if {$group eq "dummy" || $gate ne $run_net} close_run
+    if {$group eq "dummy"} close_run
     set group_left $x
     for {set i 0} {$i < $count} {incr i} {
-        set name xpm_$unit
+        pfet xpm_$unit $mirror_w $mirror_l $x $row_p_top
         incr unit
-        pfet $name $mirror_w $mirror_l $x $row_p_top
         rect m1 [expr {$x + $e - 0.115}] [expr {$row_p_top - 0.2}] [expr {$x + $e + 0.115}] [expr {$row_p_top + 0.7}]
         if {$group eq "dummy"} {
-            rect m1 [expr {$x - $e - 0.115}] [expr {$row_p_top - 0.2}] [expr {$x - $e + 0.115}] [expr {$row_p_top + 0.7}]
-            rect m1 [expr {$x + $e - 0.115}] [expr {$p_yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$p_yb + 0.2}]
-            rect m1 [expr {$x - 0.48}] [expr {$p_yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$p_yg + 0.115}]
+            dummy $x $row_p_top $p_yb $p_yg
         } else {
-            if {$run_net eq ""} {set run_net $gate; set run_first $x}
+            if {$run_net eq ""} {set run_net vp; set run_first $x}
             set run_last $x
             via1 [expr {$x - $e}] $p_ym
             if {![info exists strap_start($group)]} {set strap_start($group) [expr {$x - $e}]}
@@ -90,8 +92,8 @@ foreach {group count} $groups {
         }
         set x [expr {$x + $mirror_pitch}]
     }
-    # an output's pin under the middle of its own fingers, between two drains
-    if {$group ni {dummy}} {
+    # an output's pin under the middle of its own fingers
+    if {$group ne "dummy"} {
         set pin($group) [expr {$group_left + $mirror_pitch * int($count / 2)}]
     }
 }
@@ -103,20 +105,96 @@ foreach net [array names strap_start] {
     drop $net $strap_start($net) $p_ym m2
 }
 vdd_well $well_left [expr {$mirror_right + 0.3}] $p_yb
-set width [expr {$mirror_right + 1.3}]
 
-# pins on the bottom edge
-foreach net {vp chg vb1 bst vb2 vbb rep} {
-    bottom_pin $net $pin($net) $port_index($net)
+# nfets under the mirror row: the boost gate's pass switch, then the boost's switch onto vb1, each moved
+# clear of the mirror's drops
+set devices [list xpbg nfet_01v8 $pass_w $pass_l vpb wk vp]
+for {set i 0} {$i < $switch_units} {incr i} {lappend devices xsb_$i nfet_01v8_lvt $switch_w $switch_l bst wk vb1}
+set n_right [nfet_row 6.0 $row_n_bottom $devices]
+
+# the boost's bands, each a run of fingers between dummies on vpb, drains strapped on metal 2; a band's
+# gate bar and drain strap reach two metal 3 risers right of the bands, which come down to the tracks
+set bands [expr {($boost_fingers + $band_fingers - 1) / $band_fingers}]
+set band_right [expr {$mirror_left + ($band_fingers + 1) * $mirror_pitch + 1.2}]
+set x_vpb [expr {max($band_right, $mirror_right, $n_right) + 1.2}]
+set x_bst [expr {$x_vpb + 1.6}]
+set band_rail 2.0
+set band_bottom $mirror_top
+set left $boost_fingers
+for {set b 0} {$b < $bands} {incr b} {
+    set count [expr {min($left, $band_fingers)}]
+    set left [expr {$left - $count}]
+    set yb [expr {$band_bottom + 1.0}]
+    set yt [expr {$yb + $mirror_w}]
+    set yg [expr {$yb - 0.32}]
+    set ym [expr {$yt - $mirror_w / 2.0}]
+    set band_top [expr {$yt + 0.5 + $band_rail}]
+    set x $mirror_left
+    for {set i 0} {$i < $count + 2} {incr i} {
+        pfet xpb_${b}_$i $mirror_w $mirror_l $x $yt
+        rect m1 [expr {$x + $e - 0.115}] [expr {$yt - 0.2}] [expr {$x + $e + 0.115}] [expr {$yt + 0.7}]
+        if {$i == 0 || $i == $count + 1} {
+            dummy $x $yt $yb $yg
+        } else {
+            via1 [expr {$x - $e}] $ym
+        }
+        set x [expr {$x + $mirror_pitch}]
+    }
+    set first [expr {$mirror_left + $mirror_pitch}]
+    set last [expr {$mirror_left + $count * $mirror_pitch}]
+    # gate bar, then on metal 2 past the right dummy to the vpb riser
+    rect m1 [expr {$first - $e - 0.115}] [expr {$yg - 0.115}] [expr {$last + $e + 0.16}] [expr {$yg + 0.115}]
+    via1 [expr {$last + $e}] $yg
+    rect m2 [expr {$last + $e - 0.16}] [expr {$yg - 0.16}] [expr {$x_vpb + 0.3}] [expr {$yg + 0.16}]
+    rect m2 [expr {$x_vpb - 0.3}] [expr {$yg - 0.3}] [expr {$x_vpb + 0.3}] [expr {$yg + 0.3}]
+    rect via2 [expr {$x_vpb - 0.2}] [expr {$yg - 0.2}] [expr {$x_vpb + 0.2}] [expr {$yg + 0.2}]
+    # drain strap on to the bst riser
+    rect m2 [expr {$first - $e - 0.16}] [expr {$ym - 0.2}] [expr {$x_bst + 0.3}] [expr {$ym + 0.2}]
+    rect m2 [expr {$x_bst - 0.3}] [expr {$ym - 0.3}] [expr {$x_bst + 0.3}] [expr {$ym + 0.3}]
+    rect via2 [expr {$x_bst - 0.2}] [expr {$ym - 0.2}] [expr {$x_bst + 0.2}] [expr {$ym + 0.2}]
+    # well from the band below's up under this band's rail, tapped to the rail
+    rect nwell $well_left [expr {$band_bottom - 1.4}] [expr {$band_right + 0.3}] $band_top
+    rect nsd [expr {$well_left + 0.4}] [expr {$yt + 0.9}] [expr {$band_right - 0.1}] [expr {$yt + 1.8}]
+    rect nsc [expr {$well_left + 0.6}] [expr {$yt + 1.0}] [expr {$band_right - 0.3}] [expr {$yt + 1.3}]
+    rect li [expr {$well_left + 0.4}] [expr {$yt + 0.9}] [expr {$band_right - 0.1}] [expr {$yt + 1.9}]
+    rect mcon [expr {$well_left + 0.5}] [expr {$yt + 1.5}] [expr {$band_right - 0.2}] [expr {$yt + 1.8}]
+    rect m1 0 [expr {$yt + 0.5}] [expr {$x_bst + 1.0}] $band_top
+    lappend band_gates $yg
+    lappend band_straps $ym
+    set band_bottom $band_top
+}
+set height $band_bottom
+set width [expr {$x_bst + 1.0}]
+
+# risers from the top band down to the channel, where they drop to their tracks
+set land [expr {$track_y0 + [llength $nets] * $track_pitch + 0.6}]
+foreach net {vpb bst} xr [list $x_vpb $x_bst] top [list [lindex $band_gates end] [lindex $band_straps end]] {
+    rect m3 [expr {$xr - 0.3}] [expr {$land - 0.3}] [expr {$xr + 0.3}] [expr {$top + 0.3}]
+    rect m2 [expr {$xr - 0.3}] [expr {$land - 0.3}] [expr {$xr + 0.3}] [expr {$land + 0.3}]
+    rect via2 [expr {$xr - 0.2}] [expr {$land - 0.2}] [expr {$xr + 0.2}] [expr {$land + 0.2}]
+    m2box $net [expr {$xr - 0.3}] [expr {$land - 0.3}] [expr {$xr + 0.3}] [expr {$land + 0.3}]
+    drop $net $xr $land m2
+}
+
+# the rails joined up the left edge
+rect m1 0 [expr {$row_p_top + 0.5}] 1.0 $height
+
+# pins on the bottom edge: the inputs at the left, each output under its fingers, each moved clear of the
+# switches' drops
+set pin(vp) 2.0
+set pin(wk) 4.6
+set pin(bst) [expr {$mirror_left + $mirror_pitch * int($vb1_fingers / 2)}]
+foreach net {vp wk vb1 bst vb2 vbb rep} {
+    bottom_pin $net [free_pin $net $pin($net)] $port_index($net)
 }
 
 draw_tracks
 crossings
-rails $width $height
+rails $width $mirror_top
 box values 0um 0um [snapped $width]um [snapped $rail]um
 label vss c metal1
 port make $port_index(vss)
-box values 0um [snapped [expr {$row_p_top + 0.5}]]um [snapped $width]um [snapped $height]um
+box values 0um [snapped [expr {$row_p_top + 0.5}]]um [snapped $width]um [snapped $mirror_top]um
 label vdd c metal1
 port make $port_index(vdd)
 select top cell

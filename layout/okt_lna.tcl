@@ -20,7 +20,7 @@ set dummy_fingers 2
 set cascode_length 0.15
 set cascode_fingers 24
 set switch_length 0.35
-set switch_fingers 8
+set switch_fingers 24
 set gate_resistor_length 9.6
 set load_resistor_length 3.0
 set cgs_unit 30.0
@@ -258,46 +258,50 @@ set t1_exit [expr {[lindex $box(cascode_right) 2] + 0.5}]
 rect m2 $t1_exit [expr {$x2 + 0.5}] $width [expr {$top2 + 1.5}]
 rect m2 [expr {[lindex $box(cascode_right) 2] - 0.1}] $t1_low [expr {$t1_exit + 0.1}] $t1_high
 
-# gate network: resistor along the source track, switch above it
+# gate network: resistor along the source track, switch above it; the switch's fingers span the
+# compartment from the chg riser on its left to g's riser at the resistor's right end
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gate_resistor l $gate_resistor_length guard 0
 select cell gate_resistor
 rotate 90
 select clear
-set box(gate_resistor) [place gate_resistor 6.6 17.825]
+set b [place gate_resistor 0 17.825]
+set rg_right 19.8
+set box(gate_resistor) [place gate_resistor [expr {$rg_right - ([lindex $b 2] - [lindex $b 0])}] 17.825]
 set rg_llx [lindex $box(gate_resistor) 0]
 set rg_urx [lindex $box(gate_resistor) 2]
 set rg_y [expr {([lindex $box(gate_resistor) 1] + [lindex $box(gate_resistor) 3]) / 2.0}]
 nfet switch sky130_fd_pr__nfet_01v8_lvt $switch_length $switch_fingers top
-set box(switch) [place switch 8.0 20.5]
+set box(switch) [place switch 2.5 20.5]
 set sw [strips $box(switch) $switch_fingers 0]
 set sw_lly [lindex $box(switch) 1]
 
-# switch drains to vb
+# switch drains to vb, down through the resistor's left end to the pin's route
 extend $sw d [expr {$sw_lly - 0.6}] [expr {$sw_lly + 0.2}]
-rect m1 [lindex [ends $sw d] 0] [expr {$sw_lly - 0.9}] [expr {$rg_urx - 0.3}] [expr {$sw_lly - 0.4}]
-rect m1 [expr {$rg_urx - 1.4}] 6.3 [expr {$rg_urx - 0.3}] [expr {$sw_lly - 0.4}]
-cut via1 m1 m2 [expr {$rg_urx - 1.3}] 6.45 [expr {$rg_urx - 0.4}] 7.45
-rect m2 [expr {$rg_urx - 1.45}] 2.0 [expr {$ref_centre}] 3.6
-rect m2 [expr {$rg_urx - 1.45}] 2.0 [expr {$rg_urx - 0.25}] 7.6
+rect m1 [lindex [ends $sw d] 0] [expr {$sw_lly - 0.9}] [lindex [ends $sw d] 1] [expr {$sw_lly - 0.4}]
+rect m1 [expr {$rg_llx + 0.3}] 6.3 [expr {$rg_llx + 1.4}] [expr {$sw_lly - 0.4}]
+cut via1 m1 m2 [expr {$rg_llx + 0.4}] 6.45 [expr {$rg_llx + 1.3}] 7.45
+rect m2 [expr {$rg_llx + 0.25}] 2.0 [expr {$ref_centre}] 3.6
+rect m2 [expr {$rg_llx + 0.25}] 2.0 [expr {$rg_llx + 1.45}] 7.6
 
-# switch sources and resistor to g
+# switch sources and resistor to g, up through the resistor's right end
 set g_track_low [expr {$sw_lly + 2.5}]
 set g_track_high [expr {$sw_lly + 4.9}]
-rect m2 [expr {$rg_llx + 0.3}] $g_track_low [lindex [ends $sw s] 1] $g_track_high
+rect m2 [lindex [ends $sw s] 0] $g_track_low [expr {$rg_urx - 0.3}] $g_track_high
 strap $sw s [expr {$g_track_low + 0.2}] [expr {$g_track_high - 0.2}]
-rect m1 [expr {$rg_llx + 0.3}] [expr {$gate_low}] [expr {$rg_llx + 1.1}] [expr {$g_track_high - 0.1}]
-cut via1 m1 m2 [expr {$rg_llx + 0.4}] [expr {$g_track_low + 0.2}] [expr {$rg_llx + 1.0}] [expr {$g_track_high - 0.3}]
-cut via1 m1 m2 [expr {$rg_llx + 0.4}] [expr {$gate_low + 0.2}] [expr {$rg_llx + 1.0}] [expr {$gate_high - 0.2}]
+rect m1 [expr {$rg_urx - 1.1}] [expr {$gate_low}] [expr {$rg_urx - 0.3}] [expr {$g_track_high - 0.1}]
+cut via1 m1 m2 [expr {$rg_urx - 1.0}] [expr {$g_track_low + 0.2}] [expr {$rg_urx - 0.4}] [expr {$g_track_high - 0.3}]
+cut via1 m1 m2 [expr {$rg_urx - 1.0}] [expr {$gate_low + 0.2}] [expr {$rg_urx - 0.4}] [expr {$gate_high - 0.2}]
 
 # the source track taller from the pin to the row, under the g track
 rect m2 0 $source_low [expr {$tap_column + 3.1}] [expr {$g_track_low - 0.5}]
 
-# switch gate to chg
+# switch gate to chg, whose riser runs up beside the ring's left tap
 set g [gates $box(switch) $switch_fingers]
 set strap_low [expr {$sw_lly + 5.29}]
-rect m1 2.7 $strap_low [lindex $g 1] [expr {$strap_low + 0.7}]
-rect m1 2.7 6.3 4.7 [expr {$strap_low + 0.7}]
+rect m1 1.6 $strap_low [lindex $g 1] [expr {$strap_low + 0.7}]
+rect m1 1.6 6.3 2.1 [expr {$strap_low + 0.7}]
+rect m1 1.6 6.3 4.7 7.6
 cut via1 m1 m2 2.9 6.45 4.5 7.45
 rect m2 2.6 0 4.8 7.6
 

@@ -6,8 +6,9 @@ load okt_rcv -force
 snap internal
 
 # device sizes, as ip/okt_rcv.spice gives them; the mirrors first
-set nb_w 4.8
+set nb_w 5.0
 set nb_l 0.3
+set nb_units 24
 set n2_w 5.0
 set n2_l 0.3
 set n2_units 2
@@ -21,9 +22,6 @@ set p4_units 4
 set follower_w 5.0
 set follower_l 0.3
 set follower_units 4
-set sb_w 5.0
-set sb_l 0.15
-set sb_units 2
 set sl_w 2.0
 set sl_l 0.15
 set r5_l 9.6
@@ -31,7 +29,7 @@ set vbs_cap 20.0
 
 # ports in schematic order
 set k 1
-foreach port {vb1 bst vb2 vbb vbp rep vbs chg sleep vdd vss} {
+foreach port {vb1 bst vb2 vbb vbp rep vbs sleep vdd vss} {
     set port_index($port) $k
     incr k
 }
@@ -39,17 +37,16 @@ foreach port {vb1 bst vb2 vbb vbp rep vbs chg sleep vdd vss} {
 # frame: nfet row over the vss rail, the channel's tracks, pfet row under the vdd rail
 set rail 3.0
 set row_n_bottom [expr {$rail + 0.6}]
-set nets {vb1 bst chg sleep vb2 vbb vbp vbs rep}
+set nets {vb1 bst sleep vb2 vbb vbp vbs rep}
 set track_y0 [expr {$row_n_bottom + 5.0 + 1.8}]
 set track_pitch 0.7
 tracks $nets $track_y0 $track_pitch
 set row_p_top [expr {$track_y0 + ([llength $nets] - 1) * $track_pitch + 3.0 + 5.0}]
 set height [expr {$row_p_top + 0.5 + $rail}]
 
-# nfets: standby pull-down, boost switch, boost sink, then the diodes and the vbp copy
+# nfets: standby pull-down, the boost sink's units, then the diodes and the vbp copy
 set devices [list xsl nfet_01v8 $sl_w $sl_l vb1 sleep vss]
-for {set i 0} {$i < $sb_units} {incr i} {lappend devices xsb_$i nfet_01v8 $sb_w $sb_l bst chg vb1}
-lappend devices xnb nfet_01v8 $nb_w $nb_l bst vb1 vss
+for {set i 0} {$i < $nb_units} {incr i} {lappend devices xnb_$i nfet_01v8 $nb_w $nb_l bst vb1 vss}
 for {set i 0} {$i < $n2_units} {incr i} {lappend devices xn2_$i nfet_01v8 $n2_w $n2_l vb2 vb2 vss}
 lappend devices xn3 nfet_01v8 $n3_w $n3_l vbb vbb vss
 lappend devices xn4 nfet_01v8 $n4_w $n4_l vbp vbb vss
@@ -96,12 +93,12 @@ top_plate vbs $cap_c $cap_y $vbs_cap
 set tab_x [expr {$cap_left + 1.0}]
 bottom_plate $tab_x $cap_y $vbs_cap
 
-# pins on the bottom edge; chg, vb2 and vb1 also run on up to the top edge, towards the stages above, vb1
-# last, nearest the input stage's reference
+# pins on the bottom edge; vb1 and vb2 also run on up to the top edge, towards the stages above, vb1
+# first, nearest the input stage's reference, vb2 last, nearest the gain stage
 set pin_x [expr {$tab_x + 2.1}]
-foreach net {sleep chg bst rep vbs vbb vbp vb2 vb1} {
+foreach net {vb1 sleep bst rep vbs vbb vbp vb2} {
     bottom_pin $net $pin_x $port_index($net)
-    if {$net in {chg vb1 vb2}} {top_pin $net $pin_x $height}
+    if {$net in {vb1 vb2}} {top_pin $net $pin_x $height}
     set pin($net) $pin_x
     set pin_x [expr {$pin_x + 2.6}]
 }

@@ -25,13 +25,14 @@ set ra2_l 27.6
 set ra2_segments 5
 set rb_l 28.67
 set rb_segments 6
-# timer capacitors, one for the wake timer and three for the power-up timer
+# timer capacitors, two units for the wake timer and three for the power-up timer
 set timer_cap 30.0
+set wake_units 2
 set timer_units 3
 
 # ports in schematic order
 set k 1
-foreach port {en vp chg sleep vdd vss} {
+foreach port {en vp chg wk sleep vdd vss} {
     set port_index($port) $k
     incr k
 }
@@ -40,7 +41,7 @@ foreach port {en vp chg sleep vdd vss} {
 # mirror row under the vdd rail
 set rail 3.0
 set row_n_bottom [expr {$rail + 0.6}]
-set nets {vss rs md nd nx kick vsu vn t1b t2b w1b w2b chg twk tmr vpw bad nh vp ena enb en sleep}
+set nets {vss rs md nd nx kick vsu vn t1b t2b w1b w2b chg wk twk tmr vpw bad nh vp ena enb en sleep}
 set track_y0 [expr {$row_n_bottom + $core_n_w + 2.6}]
 set track_pitch 0.7
 tracks $nets $track_y0 $track_pitch
@@ -60,7 +61,7 @@ proc pwire_s {x yt w l d g s} {
     drop $g $xg [expr {$yg - 0.1}]
 }
 
-# small pfets on vdd: enable, off switches, start-up, detector, timers and the charge gate
+# small pfets on vdd: enable, off switches, start-up, detector, timers, the boost enable and the charge gate
 set well_left 1.0
 set cx [expr {$well_left + 0.8}]
 set small_pfets {
@@ -80,6 +81,7 @@ set small_pfets {
     xpk 1 1 twk vp vdd
     xw1p 0.42 2 w1b twk vdd
     xw2p 0.42 2 w2b w1b vdd
+    xw3p 0.84 0.5 wk w2b vdd
     xi3pa 0.84 1 chg t2b vdd
     xi3pb 0.84 1 chg w2b vdd
 }
@@ -166,6 +168,7 @@ set small_nfets {
     xi2n nfet_01v8 0.42 2 t2b t1b vss
     xw1n nfet_01v8 0.42 2 w1b twk vss
     xw2n nfet_01v8 0.42 2 w2b w1b vss
+    xw3n nfet_01v8 0.42 0.5 wk w2b vss
     xi3nb nfet_01v8 0.84 1 nx w2b vss
     xi3na nfet_01v8 0.84 1 chg t2b nx
     xtr nfet_01v8_lvt 1 0.35 tmr bad vss
@@ -269,43 +272,52 @@ place xrs sky130_fd_pr__res_high_po_1p41 $rs_c $rs_y 90 l $rs_l nx 1 guard 0
 rect m1 [expr {$vdd_x - 0.6}] [expr {$rail - 0.2}] [expr {$vdd_x + 0.6}] $rs_y
 drop rs [expr {$rs_c - [res_ends $rs_l]}] $rs_y
 
-# pins on the bottom edge right of the standing resistors, under the lying ones, and the vss track's tap
-# on the rail
+# pins on the bottom edge right of the standing resistors, under the lying ones and clear of their drops,
+# and the vss track's tap on the rail
 set pin_x [expr {$ra2_right + 3.0}]
-foreach net {en vp chg sleep} {
+foreach net {en vp chg wk sleep} {
+    set pin_x [free_pin $net $pin_x]
     bottom_pin $net $pin_x $port_index($net)
     set pin_x [expr {$pin_x + 2.6}]
 }
 drop vss [expr {$pin_x - 1.0}] [expr {$rail / 2.0}]
 
-# timer capacitors over the devices, the wake timer's then the power-up timer's units; each timer's top
-# plates on a metal 4 bar above them, the wake timer's over the other's, out to an island right of the pins
+# timer capacitors over the devices, the wake timer's units then the power-up timer's; each timer's top
+# plates on a metal 4 bar above them, the wake timer's over the other's, out to an island right of the
+# last capacitor
 set cap_y [expr {$height / 2.0 - 0.6}]
-set ck_c [expr {3.5 + $timer_cap / 2.0 + 0.93}]
-place xck sky130_fd_pr__cap_mim_m3_1 $ck_c $cap_y 0 w $timer_cap l $timer_cap
-set c [expr {$ck_c + $timer_cap + 1.86 + 1.2}]
+set c [expr {3.5 + $timer_cap / 2.0 + 0.93}]
+set ck_c {}
+for {set i 1} {$i <= $wake_units} {incr i} {
+    place xck$i sky130_fd_pr__cap_mim_m3_1 $c $cap_y 0 w $timer_cap l $timer_cap
+    lappend ck_c $c
+    set c [expr {$c + $timer_cap + 1.86 + 1.2}]
+}
 set ct_c {}
 for {set i 1} {$i <= $timer_units} {incr i} {
     place xct$i sky130_fd_pr__cap_mim_m3_1 $c $cap_y 0 w $timer_cap l $timer_cap
     lappend ct_c $c
     set c [expr {$c + $timer_cap + 1.86 + 1.2}]
 }
+set caps_right [expr {[lindex $ct_c end] + $timer_cap / 2.0 + 0.93}]
 set tmr_bar [expr {$cap_y + $timer_cap / 2.0 + 0.6}]
 set twk_bar [expr {$tmr_bar + 1.2}]
-set xi_tmr [expr {$pin_x + 0.5}]
-set xi_twk [expr {$pin_x + 1.8}]
+set xi_tmr [expr {max($caps_right, $pin_x) + 1.0}]
+set xi_twk [expr {$xi_tmr + 1.3}]
 foreach c $ct_c {
     rect m4 [expr {$c - 2.0}] [expr {$cap_y + $timer_cap / 2.0 - 1.0}] [expr {$c + 2.0}] [expr {$tmr_bar + 0.6}]
 }
 rect m4 [expr {[lindex $ct_c 0] - 2.0}] $tmr_bar $xi_tmr [expr {$tmr_bar + 0.6}]
 island tmr $xi_tmr $tmr_bar
-rect m4 [expr {$ck_c - 2.0}] [expr {$cap_y + $timer_cap / 2.0 - 1.0}] [expr {$ck_c + 2.0}] [expr {$twk_bar + 0.6}]
-rect m4 [expr {$ck_c - 2.0}] $twk_bar $xi_twk [expr {$twk_bar + 0.6}]
+foreach c $ck_c {
+    rect m4 [expr {$c - 2.0}] [expr {$cap_y + $timer_cap / 2.0 - 1.0}] [expr {$c + 2.0}] [expr {$twk_bar + 0.6}]
+}
+rect m4 [expr {[lindex $ck_c 0] - 2.0}] $twk_bar $xi_twk [expr {$twk_bar + 0.6}]
 island twk $xi_twk $twk_bar
 set width [expr {max($xi_twk + 1.0, $vdd_x + 1.8)}]
 
 # bottom plates down to the vss rail
-foreach c [concat $ct_c $ck_c] {bottom_plate $c $cap_y $timer_cap}
+foreach c [concat $ck_c $ct_c] {bottom_plate $c $cap_y $timer_cap}
 
 draw_tracks
 crossings

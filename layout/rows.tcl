@@ -42,8 +42,8 @@ proc drop_boxes {net x y {start m1}} {
     return $out
 }
 
-# metal 2 of each net as drawn, and the pairs of nets closer than the spacing rule, which the script
-# prints for its author: LVS names the nets that touch, this says where
+# metal 2 of each net as drawn, and the pairs of nets closer than the spacing rule, which the drawing's
+# log prints: LVS names the nets that touch, this says where
 set m2boxes {}
 proc m2box {net x1 y1 x2 y2} {
     global m2boxes
@@ -232,6 +232,17 @@ proc bottom_pin {net x index} {
     m2box $net [expr {$x - 1.0}] 0 [expr {$x + 1.0}] [expr {$rail + 0.5}]
     m2box $net [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $track($net)
     m2box $net [expr {$x - 0.16}] [expr {$track($net) - 0.16}] [expr {$x + 0.16}] [expr {$track($net) + 0.16}]
+}
+
+# the first x from x0 rightwards where a bottom pin of net keeps clear of the metal 2 drawn so far
+proc free_pin {net x0} {
+    global rail track
+    set x $x0
+    while {![clear [list [list $net [expr {$x - 1.0}] 0 [expr {$x + 1.0}] [expr {$rail + 0.5}]] \
+                        [list $net [expr {$x - 0.16}] 0 [expr {$x + 0.16}] [expr {$track($net) + 0.16}]]]]} {
+        set x [expr {$x + 0.05}]
+    }
+    return $x
 }
 
 # a net up from its track to a 2 um metal 2 tab on the top edge, labelled as a port when index is given

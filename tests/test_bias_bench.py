@@ -15,7 +15,7 @@ def test_boost_still_on_voids_the_run():
     assert code != 0
     with pytest.raises(ValueError):
         figures(output, ["i_vb1_ua"])
-    assert "chg at" in output
+    assert "wk at 1.8 V" in output
 
 
 def test_dead_reference_voids_the_run():
