@@ -11,8 +11,8 @@ xp1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=25 ad=29.7 as=29.7 pd=21
 * a scaled copy of the vb1 leg runs to the tile, where the boost sink, a copy of the vb1 diode, takes
 * its share, and xsb passes only the difference onto vb1: the input dc block charges from the two legs
 * together while vb1 keeps its final value. With wk low the switch is open, so the sink cannot pull on
-* vb1 while the power-up timer still holds the fast-charge switch on, and the boost draws nothing
-* when that timer releases.
+* vb1 while chg still holds the fast-charge switch on, and the boost draws nothing when the power-up
+* timer releases chg.
 xpbg vpb wk vp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate pass, no dc current
 xpbu vpb wk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the boost off
 xpb bst vpb vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=1 nf=200 ad=233.2 as=233.2 pd=1666 ps=1666 $ 200 fingers, 8x the vb1 leg: 0.77 nC in 0.7 us at tt, and 9x the diodes' gm for the final approach

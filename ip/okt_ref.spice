@@ -65,26 +65,37 @@ xi2p t2b t1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218
 * wake timer
 * twk is cleared while en is low and charges from a mirror finger once the core runs, so the wake
 * pulse starts at en's rising edge whatever the power-up timer holds. Its length follows the core
-* current, as the boost's charge time does: 2.3 us at tt, 1.7 to 3.2 us over the corners (wake bench,
+* current, as the boost's charge time does: 1.9 us at tt, 1.4 to 2.6 us over the corners (wake bench,
 * schematic)
 xpk twk vp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 uA at tt
 xkc twk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the timer in nanoseconds, so a short standby also restarts the pulse
-xck1 twk vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ two units, 3.6p: at least 1.2x the time the boost takes to bring the gate within 1 mV, every corner
-xck2 twk vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xck twk vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9p: at least 1.15x the time the boost takes to bring the gate within 5 mV, every corner
 xw1n w1b twk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi1n
 xw1p w1b twk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi1p
 xw2n w2b w1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi2n
 xw2p w2b w1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi2p
 
-* boost enable for the legs: high while the wake timer runs. It falls as w2b rises, ahead of the
-* nand's slow release of chg, so the boost has ended when the fast-charge switch opens
+* boost enable for the legs: high while the wake timer runs
 xw3n wk w2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 0.5 against the crowbar current while w2b crosses
 xw3p wk w2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the legs' two small gates
 
-* charge signal: high while either timer runs, a two-input nand of their buffered levels
+* release timer
+* once the boost has ended, tg holds the fast-charge switch on while the gate settles on vb1 from the
+* vb1 leg alone, whose value does not depend on how the boost and its sink match. The same mirror
+* finger and inverters as the wake timer, so it scales as the gate's settling does.
+xpg tg vp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpk
+xgc tg wk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the timer while the boost runs
+xcg tg vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.57p: 0.9 us at tt, 0.6 to 1.25 us over the corners (wake bench, schematic); with it 10 of 10 mismatch samples at tt wake within 3 us
+xg1n g1b tg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi1n
+xg1p g1b tg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi1p
+xg2n g2b g1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi2n
+xg2p g2b g1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi2p
+
+* charge signal: high while the power-up timer or the release timer runs, a two-input nand of their
+* buffered levels
 xi3na chg t2b nx vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair of the former 0.42 um pull-down, releases the switch gates over about 100 ns
-xi3nb nx w2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
+xi3nb nx g2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
 xi3pa chg t2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the switch gates at vdd
-xi3pb chg w2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the switch gates at vdd
+xi3pb chg g2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the switch gates at vdd
 
 .ends okt_ref
