@@ -69,7 +69,8 @@ xi2p t2b t1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218
 * schematic)
 xpk twk vp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 uA at tt
 xkc twk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the timer in nanoseconds, so a short standby also restarts the pulse
-xck twk vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9p: at least 1.15x the time the boost takes to bring the gate within 5 mV, every corner
+xck1 twk vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ two units, 2.9p: at least 1.15x the time the boost takes to bring the gate within 5 mV, every corner; two 27 um units fit the timers' 30 um row
+xck2 twk vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xw1n w1b twk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi1n
 xw1p w1b twk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi1p
 xw2n w2b w1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xi2n

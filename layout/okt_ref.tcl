@@ -25,8 +25,11 @@ set ra2_l 27.6
 set ra2_segments 5
 set rb_l 28.67
 set rb_segments 6
-# timer capacitors, two units for the wake timer and three for the power-up timer
+# timer capacitors: the release timer's unit, two units for the wake timer and three for the power-up
+# timer, none taller than the power-up timer's
 set timer_cap 30.0
+set wake_cap 27.0
+set release_cap 28.0
 set wake_units 2
 set timer_units 3
 
@@ -41,7 +44,7 @@ foreach port {en vp chg wk sleep vdd vss} {
 # mirror row under the vdd rail
 set rail 3.0
 set row_n_bottom [expr {$rail + 0.6}]
-set nets {vss rs md nd nx kick vsu vn t1b t2b w1b w2b chg wk twk tmr vpw bad nh vp ena enb en sleep}
+set nets {vss rs md nd nx kick vsu vn t1b t2b w1b w2b g1b g2b chg wk tg twk tmr vpw bad nh vp ena enb en sleep}
 set track_y0 [expr {$row_n_bottom + $core_n_w + 2.6}]
 set track_pitch 0.7
 tracks $nets $track_y0 $track_pitch
@@ -82,8 +85,11 @@ set small_pfets {
     xw1p 0.42 2 w1b twk vdd
     xw2p 0.42 2 w2b w1b vdd
     xw3p 0.84 0.5 wk w2b vdd
+    xpg 1 1 tg vp vdd
+    xg1p 0.42 2 g1b tg vdd
+    xg2p 0.42 2 g2b g1b vdd
     xi3pa 0.84 1 chg t2b vdd
-    xi3pb 0.84 1 chg w2b vdd
+    xi3pb 0.84 1 chg g2b vdd
 }
 foreach {name w l d g s} $small_pfets {
     set x [expr {$cx + $l / 2.0 + 0.29}]
@@ -169,7 +175,10 @@ set small_nfets {
     xw1n nfet_01v8 0.42 2 w1b twk vss
     xw2n nfet_01v8 0.42 2 w2b w1b vss
     xw3n nfet_01v8 0.42 0.5 wk w2b vss
-    xi3nb nfet_01v8 0.84 1 nx w2b vss
+    xgc nfet_01v8 1 0.15 tg wk vss
+    xg1n nfet_01v8 0.42 2 g1b tg vss
+    xg2n nfet_01v8 0.42 2 g2b g1b vss
+    xi3nb nfet_01v8 0.84 1 nx g2b vss
     xi3na nfet_01v8 0.84 1 chg t2b nx
     xtr nfet_01v8_lvt 1 0.35 tmr bad vss
     xrkr nfet_01v8_lvt 1 0.35 kick bad vss
@@ -272,6 +281,33 @@ place xrs sky130_fd_pr__res_high_po_1p41 $rs_c $rs_y 90 l $rs_l nx 1 guard 0
 rect m1 [expr {$vdd_x - 0.6}] [expr {$rail - 0.2}] [expr {$vdd_x + 0.6}] $rs_y
 drop rs [expr {$rs_c - [res_ends $rs_l]}] $rs_y
 
+# timer capacitors over the devices, the release timer's unit, the wake timer's, then the power-up
+# timer's; each timer's top plates on a metal 4 bar above them, the leftmost timer's bar highest, out to
+# an island right of the last capacitor
+set cap_y [expr {$height / 2.0 - 0.6}]
+set c [expr {3.5 + $release_cap / 2.0 + 0.93}]
+set cg_c $c
+place xcg sky130_fd_pr__cap_mim_m3_1 $c $cap_y 0 w $release_cap l $release_cap
+set c [expr {$c + $release_cap / 2.0 + $wake_cap / 2.0 + 1.86 + 1.2}]
+set ck_c {}
+for {set i 1} {$i <= $wake_units} {incr i} {
+    place xck$i sky130_fd_pr__cap_mim_m3_1 $c $cap_y 0 w $wake_cap l $wake_cap
+    lappend ck_c $c
+    set c [expr {$c + $wake_cap + 1.86 + 1.2}]
+}
+set c [expr {$c - $wake_cap / 2.0 + $timer_cap / 2.0}]
+set ct_c {}
+for {set i 1} {$i <= $timer_units} {incr i} {
+    place xct$i sky130_fd_pr__cap_mim_m3_1 $c $cap_y 0 w $timer_cap l $timer_cap
+    lappend ct_c $c
+    set c [expr {$c + $timer_cap + 1.86 + 1.2}]
+}
+
+# bottom plates down to the vss rail, before the pins so that the pins keep clear of them
+bottom_plate $cg_c $cap_y $release_cap
+foreach c $ck_c {bottom_plate $c $cap_y $wake_cap}
+foreach c $ct_c {bottom_plate $c $cap_y $timer_cap}
+
 # pins on the bottom edge right of the standing resistors, under the lying ones and clear of their drops,
 # and the vss track's tap on the rail
 set pin_x [expr {$ra2_right + 3.0}]
@@ -282,42 +318,28 @@ foreach net {en vp chg wk sleep} {
 }
 drop vss [expr {$pin_x - 1.0}] [expr {$rail / 2.0}]
 
-# timer capacitors over the devices, the wake timer's units then the power-up timer's; each timer's top
-# plates on a metal 4 bar above them, the wake timer's over the other's, out to an island right of the
-# last capacitor
-set cap_y [expr {$height / 2.0 - 0.6}]
-set c [expr {3.5 + $timer_cap / 2.0 + 0.93}]
-set ck_c {}
-for {set i 1} {$i <= $wake_units} {incr i} {
-    place xck$i sky130_fd_pr__cap_mim_m3_1 $c $cap_y 0 w $timer_cap l $timer_cap
-    lappend ck_c $c
-    set c [expr {$c + $timer_cap + 1.86 + 1.2}]
-}
-set ct_c {}
-for {set i 1} {$i <= $timer_units} {incr i} {
-    place xct$i sky130_fd_pr__cap_mim_m3_1 $c $cap_y 0 w $timer_cap l $timer_cap
-    lappend ct_c $c
-    set c [expr {$c + $timer_cap + 1.86 + 1.2}]
-}
 set caps_right [expr {[lindex $ct_c end] + $timer_cap / 2.0 + 0.93}]
 set tmr_bar [expr {$cap_y + $timer_cap / 2.0 + 0.6}]
 set twk_bar [expr {$tmr_bar + 1.2}]
+set tg_bar [expr {$twk_bar + 1.2}]
 set xi_tmr [expr {max($caps_right, $pin_x) + 1.0}]
 set xi_twk [expr {$xi_tmr + 1.3}]
+set xi_tg [expr {$xi_twk + 1.3}]
 foreach c $ct_c {
     rect m4 [expr {$c - 2.0}] [expr {$cap_y + $timer_cap / 2.0 - 1.0}] [expr {$c + 2.0}] [expr {$tmr_bar + 0.6}]
 }
 rect m4 [expr {[lindex $ct_c 0] - 2.0}] $tmr_bar $xi_tmr [expr {$tmr_bar + 0.6}]
 island tmr $xi_tmr $tmr_bar
 foreach c $ck_c {
-    rect m4 [expr {$c - 2.0}] [expr {$cap_y + $timer_cap / 2.0 - 1.0}] [expr {$c + 2.0}] [expr {$twk_bar + 0.6}]
+    rect m4 [expr {$c - 2.0}] [expr {$cap_y + $wake_cap / 2.0 - 1.0}] [expr {$c + 2.0}] [expr {$twk_bar + 0.6}]
 }
 rect m4 [expr {[lindex $ck_c 0] - 2.0}] $twk_bar $xi_twk [expr {$twk_bar + 0.6}]
 island twk $xi_twk $twk_bar
-set width [expr {max($xi_twk + 1.0, $vdd_x + 1.8)}]
+rect m4 [expr {$cg_c - 2.0}] [expr {$cap_y + $release_cap / 2.0 - 1.0}] [expr {$cg_c + 2.0}] [expr {$tg_bar + 0.6}]
+rect m4 [expr {$cg_c - 2.0}] $tg_bar $xi_tg [expr {$tg_bar + 0.6}]
+island tg $xi_tg $tg_bar
+set width [expr {max($xi_tg + 1.0, $vdd_x + 1.8)}]
 
-# bottom plates down to the vss rail
-foreach c [concat $ck_c $ct_c] {bottom_plate $c $cap_y $timer_cap}
 
 draw_tracks
 crossings
