@@ -2,8 +2,9 @@ okatank absmax: 80 MHz bursts at the port rising by 2 dB, then the range pin swe
 .include ip/okatank.spice
 .include bench/board.spice
 
-* bursts of 1 us every 3 us, from -36 dBm available up by 2 dB a burst, reached and left over 25 ns
-.param f_tone=80e6 t_first=30u t_burst=1u t_period=3u t_edge=25n p_first=-36 p_step=2 bursts=14
+* bursts of 1 us every 3 us, from -30 dBm available up by 2 dB a burst to +4 dBm, the burst bench's level,
+* reached and left over 25 ns
+.param f_tone=80e6 t_first=30u t_burst=1u t_period=3u t_edge=25n p_first=-30 p_step=2 bursts=18
 .param t_end={t_first + bursts*t_period}
 .func into(t) {t - t_first - t_period*floor((t - t_first)/t_period)}
 .func edge(x) {max(0, min(1, x/t_edge))}
@@ -30,11 +31,11 @@ set filetype=binary
 * of 0.2 V, ngspice stops the transient where such a diode reaches 0.1 V forward
 alter @d.xdut.xchain.xpin.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xps.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
-alter @d.xdut.xchain.xpt1.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
-alter @d.xdut.xchain.xpt2.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
+alter @d.xdut.xchain.xpt1.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
+alter @d.xdut.xchain.xpt2.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 * t_end, which the control section cannot read
-tran 10n 72u
-if time[length(time) - 1] < 72u*0.99999
+tran 10n 84u
+if time[length(time) - 1] < 84u*0.99999
   echo "error: transient stopped short; no figures"
   quit 1
 end

@@ -37,8 +37,8 @@ option trtol=1 reltol=1e-4
 * kit's sidewall potential of 0.2 V, ngspice stops the transient where such a diode reaches 0.1 V forward
 alter @d.xdut.xchain.xpin.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xps.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
-alter @d.xdut.xchain.xpt1.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
-alter @d.xdut.xchain.xpt2.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
+alter @d.xdut.xchain.xpt1.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
+alter @d.xdut.xchain.xpt2.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 tran 10n 43.425u
 if time[length(time) - 1] < 43.425u*0.99999
   echo "error: transient stopped short; no figures"

@@ -57,7 +57,9 @@ def make_case(folder, drains, gates, netlist=NETLIST, window=(-0.15, 1.95), quie
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, cwd=ROOT)
+    # no schematic folder of drawn cells: the test netlists are simulated as they stand
+    done = subprocess.run([sys.executable, str(SCRIPT), str(folder), str(folder / "no_schematics")],
+                          capture_output=True, text=True, cwd=ROOT)
     return done.returncode, done.stdout + done.stderr
 
 
@@ -73,7 +75,6 @@ def test_limit_is_the_last_burst_within_the_rating(tmp_path):
     make_case(tmp_path, [1.2, 1.9, 2.4], [0.2, 0.2, 0.2])
     code, output = run(tmp_path)
     assert code == 0, output
-    assert figure(output, "rating_v") == pytest.approx(1.95)
     assert figure(output, "static_max_v") == pytest.approx(1.6, abs=1e-6)
     assert figure(output, "burst_limit_dbm") == -28
     assert "first over: -26.0 dBm, 2.400 V at x1.xa (ds" in output
@@ -134,12 +135,35 @@ def test_missing_parameter_fails(tmp_path):
     assert "no .param bursts" in output
 
 
-def test_rating_rises_to_the_no_signal_maximum(tmp_path):
-    # with no signal xa's drain sits at 2.0 V, over the kit's 1.95 V: the rating becomes 2.0 V, so the
-    # first burst, which holds 2.0 V, is within it and the second, at 2.05 V, is not
-    make_case(tmp_path, [2.0, 2.05, 2.0], [0.2, 0.2, 0.2], quiet_drain=2.0)
+def test_no_signal_over_the_rating_fails(tmp_path):
+    # with no signal xa's drain sits at 2.0 V, over the kit's 1.95 V: a signal-path pair is never let off
+    make_case(tmp_path, [2.0, 2.0, 2.0], [0.2, 0.2, 0.2], quiet_drain=2.0)
+    code, output = run(tmp_path)
+    assert code != 0
+    assert figure(output, "static_max_v") == pytest.approx(2.0)
+    assert "with no signal a pair already passes its limit" in output
+
+
+# the same stage as the range buffer's last inverter of okt_gain, whose pairs sit across the rails
+RAIL = NETLIST.replace(".subckt stage in out vdd vss", ".subckt okt_gain in out vdd vss") \
+    .replace("xa out in vss vss", "xn2 out in vss vss").replace("xb vdd in out vss", "xm4 vdd in out vss") \
+    .replace("x1 gate drain vdd 0 stage", "x1 gate drain vdd 0 okt_gain")
+
+
+@pytest.mark.parametrize("drain, limit, over", [
+    # xn2's drain at 1.84 V with vdd at 1.8 V: 0.04 V over the supply is within 0.05 V, 1.86 V is not
+    # (xm4, a signal-path pair from the gate net to that net, reads 1.66 V meanwhile)
+    ((1.84, 1.86, 1.0), -30, "first over: -28.0 dBm, 1.660 V at x1.xm4 (gs; drain vdd, gate gate, source drain); "
+                             "rail +0.060 V at x1.xn2 (ds"),
+    # xn2's drain at -0.1 V: xm4, a signal-path pair from vdd to that net, reads 1.9 V, within 1.95 V, and at
+    # -0.2 V reads 2.0 V, over it
+    ((-0.1, -0.2, 1.0), -30, "first over: -28.0 dBm, 2.000 V at x1.xm4 (ds"),
+])
+def test_rail_pairs_are_judged_over_the_supply(tmp_path, drain, limit, over):
+    make_case(tmp_path, list(drain), [0.2, 0.2, 0.2], netlist=RAIL)
     code, output = run(tmp_path)
     assert code == 0, output
-    assert figure(output, "rating_v") == pytest.approx(2.0)
-    assert figure(output, "burst_limit_dbm") == -30
-    assert "first over: -28.0 dBm, 2.050 V at x1.xa (ds" in output
+    # xn2 is an inverter of the range buffer: its pairs are judged as their excess over vdd
+    assert figure(output, "static_rail_excess_v") == pytest.approx(-0.8, abs=1e-6)
+    assert figure(output, "burst_limit_dbm") == limit
+    assert over in output

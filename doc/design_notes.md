@@ -433,3 +433,48 @@ drawn channel that point is -19.8 dBm at tt and -23.6 dBm at ff_hot, so the larg
 at tt and 0.5 dB past it at ff_hot. The level was left as it is, since a level nearer compression reads
 more compression and would ease the row; the compression bench's greatest gain rise over every level of
 the sweep, 0.03 dB at worst in the low range, shows that the range does not expand at any level.
+
+## Shared bias, power-down and wake
+
+**The bias could not be shared as one block (the old okt_bias).** It made every bias voltage in one cell and
+sent voltages to the stages, and its vbs replica (21 k, a pfet and 12 k from vdd) drew about 36 uA that no
+enable reached. The bias is now a reference (okt_ref: beta multiplier, start-up, supply detector, power-on
+reset, power-up timer, enable, wake and release timers), one channel's legs (okt_leg: pfet mirrors of the
+reference's line vp whose drains are the only nets that reach the tile) and the tile's receivers (okt_rcv
+in okt_core: the diodes, the boost sink and the vbs replica, now fed by a leg current through a pfet
+follower and 10 k, so that it stops with the legs). The vb1 diode stays in M1's row on the tile's own vss.
+The replica's level moved little: the filter's headroom is 0.27 V at ss_cold against 0.29 V before
+(sk_loop, margins.toml, schematic).
+
+**Standby current ran on the input dc block's charge (scratch wake deck, tt, schematic).** With the
+reference and legs off, M1's gate kept the 1 nF block's charge and M1 drew 54 uA 25 us after en fell,
+decaying over tens of microseconds. A pull-down on vb1 in the receivers (xsl, on sleep) empties the block
+through the fast-charge switch, which chg holds on in standby, so M1 stops within about 2 us.
+
+**The first wake pulse could not recharge the dc block (same deck).** The boost of the old bias (0.32 of the
+vb1 leg on chg) brought M1's gate from 0 to 0.18 V in the 1.2 us pulse, and the gate then recovered
+through the 10 k gate resistor with a 10 us time constant (2.4 mA of supply 13 us after en rose, against
+6.39 mA). The boost is now 8x the vb1 leg with an 8x sink in the tile, on its own enable wk from the wake
+timer: a boost that large on chg would have stood through the 12 us power-up timer and stepped the supply
+at its release.
+
+**The boost switch lost headroom at ss_hot (wake bench, schematic).** A 10 um standard nfet could not pass
+500 uA, so the boost line rose to 1.46 of 1.62 V. The switch is a 80 um low-vt nfet, in the leg.
+
+**M1's gate settled slowly after the boost (wake bench, tt, schematic).** The gate's approach had a 0.28 us
+time constant from the 47 to 82 ohm fast-charge switch, and boost-to-sink mismatch left it 2 to 3 mV off
+when boost and switch released together. The fast-charge switch is 120 um, and a release timer (tg) holds
+it on 0.6 to 1.25 us after the boost ends, so the gate settles on the vb1 leg alone. A skewed inverter was
+tried for that delay first: its gap spread from 0.18 us at ss_cold to 0.57 us at ff_hot, since its
+threshold follows the pfet's vt, hence a timer of its own.
+
+**The release timer was missing from the drawn reference (LVS of okt_ref, bias.toml).** The reference was
+drawn from the circuit before the release timer, and its wake capacitor was one 38 um unit that does not
+fit the timers' 30 um row. The release timer's three devices a row, its 28 um capacitor and two 27 um units
+for the wake timer (2.9 pF as before) are drawn, the capacitors placed before the pins so that the pins
+keep clear of their bottom plates, which at first shorted chg to vss.
+
+**The burst reader named the old bias's devices (tools/stress.py).** Its list of pairs that sit across the
+rails by design named okt_bias's devices; it now names the reference's enable, start-up, detector, timers
+and nand, the legs' boost and its gate pass, and the gates of the fast-charge switch and of the standby
+pull-downs. The burst deck saves every node, since the reader's node list follows the netlist.
