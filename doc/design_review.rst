@@ -327,8 +327,9 @@ their layouts and the pads schematic, unless a case says otherwise.
 Review of the drawn channel
 ---------------------------
 
-Held on the landing that drew the filter and the buffer and added the corrected netlists. Case 26 is
-mended; cases 25 and 27 to 29 are not built yet and stand in signoff/pending.
+Held on the landing that drew the filter and the buffer and added the corrected netlists. Cases 26, 28
+and 29 are mended. Case 25 is built in part (the tank clamp and the burst rows) and case 27 has its row but
+no fix yet; the rows that stay unmet stand in signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +351,88 @@ mended; cases 25 and 27 to 29 are not built yet and stand in signoff/pending.
      - tests/test_drawn_cells.py (every configuration that simulates the channel from its layouts names
        okatank.toml's drawn cells; margins.toml and crossings_margins.toml stay on the schematic, with the
        reason); `make characterise`
+   * - 25
+     - A 0.5 V available burst at the port (1 V EMF behind 50 ohm, 80 MHz, 1 us) drove every signal-path
+       transistor past the 1.8 V devices' 1.95 V, up to 2.83 V at ff_cold; tank 1 swung from -0.69 to
+       2.76 V.
+     - serious
+     - Each tank pad carries a clamp diode from vdd (okt_pad_tank), the partner of its diode to vdd, so a
+       tank swings no further than a diode either side of vdd. With it every transistor stays at or under
+       1.80 V at tt under a +4 dBm burst (burst bench, extracted), but at ff_cold M1's drain-source still
+       reaches 2.06 V, and the burst swings chg through the fast-charge switch's overlap, 0.21 V over the
+       supply at the charge nand at tt. One attempt is recorded; both rows stay in signoff/pending.
+     - burst_stress and burst_rail in okatank.toml at every corner (bench/burst.spice, tools/burst.py,
+       tools/stress.py); the planted fault tank_clamp_removed
+   * - 27
+     - The range pin's edge put a glitch at out: +32 / -42 mV at tt, over 1 mV for 0.78 us.
+     - moderate
+     - Not mended yet: the toggle bench reproduces it (42.3 mV at tt, settled within 1 mV in 0.79 us, extracted).
+       Slowing the switch gates' edges in okt_gain is the planned fix; the row stands in signoff/pending.
+     - range_glitch and range_settle in okatank.toml at every corner (bench/range_toggle.spice)
+   * - 28
+     - M4 was missing from the operating-point row, and the row ran the high range only.
+     - minor
+     - The op bench takes an operating point in each range and judges every transistor that must stay
+       saturated, M4 and the new legs, diodes and replica included; it names the worst device and range.
+     - sat_margin in margins.toml; tests/test_op_bench.py (a device in triode in the low range only is
+       found and named)
+   * - 29
+     - The filter's rows were judged on Magic's netlist only, though its arms were tuned on Magic's
+       double-counted capacitance.
+     - minor
+     - true.toml runs the loop bench with the specification's stability limit at every corner.
+     - sk_stability in true.toml
+
+Review of the array plan
+------------------------
+
+Held on the plan for the eight-channel array before its work began. Cases 31, 32 and 34 are mended in the
+single channel, which now stands on the same reference, legs and tile that the array will use; cases 30
+and 33 belong to the array and stand in signoff/pending. The figures below are from the wake and standby
+benches on the channel with its reference, legs and core extracted, unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - Two channels on one shared supply pair gave only 32.2 dB of isolation at 80 MHz.
+     - serious
+     - Not built yet: each tile has its own vdd and vss ports, and the array's supply model with mutual
+       inductance and its crosstalk row come with the array.
+     - signoff/pending (array_crosstalk)
+   * - 31
+     - The wake could not meet 5 us on the power-up timer: chg held high costs 1.29 dB, the timer was held
+       clear in standby, and the old boost needed 4.4 us for the dc block.
+     - serious
+     - The reference holds the power-up timer run out in standby and starts a wake timer on en's rising
+       edge, from its own current; the leg's boost (8x the vb1 leg) runs on its own enable wk, and a
+       release timer holds the fast-charge switch about 1 us longer so that the gate settles on the vb1 leg
+       alone.
+     - wake in okatank.toml at every corner; the planted fault wake_timer_cleared_by_bad
+   * - 32
+     - Standby drew 43.6 uA at ff_hot: the vbs replica 36.5 uA and the detector's divider 6.5 uA.
+     - serious
+     - The replica is fed by a leg current and stops with the legs; the divider stays, once; vb1 is pulled
+       to vss in standby so that M1 stops at once; out and the filter's output are held at vss.
+     - standby_current and standby_out in okatank.toml at every corner (the bench fails when the
+       reference is found running)
+   * - 33
+     - The array's gain-spread row would pass by construction, and the vb1 diode sat on the die's vss
+       while M1's source returns through its own pad.
+     - serious
+     - In part: the vb1 diode sits in the tile on the tile's own vss. The array bench with each wire's and
+       rail's resistance and its gain-spread row come with the array.
+     - signoff/pending (array_gain_spread)
+   * - 34
+     - A wake row could pass by a short standby, with the dc block still charged.
+     - serious
+     - The wake bench starts from the standby operating point (en low in the operating point, the dc
+       block empty, checked), with a 2 us standby case beside it.
+     - wake in okatank.toml, hold 0 and 2 us
+

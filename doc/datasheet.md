@@ -7,7 +7,9 @@ gate-source capacitor, loaded by an RLC tank. A tank-loaded common-source second
 res_high_po shunt across its tank and source degeneration under it, for about 12 dB less gain and a low range
 that compresses without first expanding. A source-follower Sallen-Key low-pass near 130 MHz and a
 source-follower buffer drive the load. There is no global feedback. A
-constant-gm beta multiplier with start-up biases every stage. The technique follows "Development of
+constant-gm beta multiplier with start-up (okt_ref) feeds the channel's current legs (okt_leg), whose
+currents alone reach the channel's tile (okt_chan), so that an array can share the reference; an en pin
+puts the channel in standby. The technique follows "Development of
 Integrated Preamplifier for High-Frequency Ultrasonic Transducers and Low-Power Handheld Receiver" (IEEE
 Transactions on Ultrasonics, Ferroelectrics and Frequency Control, 2011), sections II.A to II.C.
 
@@ -22,11 +24,14 @@ Transactions on Ultrasonics, Ferroelectrics and Frequency Control, 2011), sectio
  range ─┤range├─ inverters ─ MP + R_sh across tank 2, M3's degeneration switched in
                               okt_sk: Cc2, pfet follower Sallen-Key, 130 MHz
                                   ─ okt_buf (nfet follower) ─┤out├─ 2 pF ADC
-                              okt_bias: beta multiplier, start-up, supply detector, vb1 vb2 vbs vbb vbp
+                              okt_rcv: the tile's bias receivers, vb1 vb2 vbs vbb vbp from leg currents
+ en ─┤en├─ okt_ref: beta multiplier, start-up, supply detector, timers, enable ─ vp ─ okt_leg ─ currents
 ```
 
-okt_core (input stage okt_lna, second stage okt_gain with the range switch, bias okt_bias), the filter okt_sk
-and the buffer okt_buf are drawn and extracted. The pads okt_pad and okt_pad_range are schematic.
+okt_ref (the reference), okt_leg (one channel's legs and its wake boost), okt_core (input stage okt_lna,
+second stage okt_gain with the range switch, bias receivers okt_rcv), the filter okt_sk and the buffer
+okt_buf are drawn and extracted. The pads okt_pad, okt_pad_tank (the tank pads, with a clamp diode from
+vdd) and okt_pad_range (range and en) are schematic.
 
 ## Pins
 
@@ -34,12 +39,19 @@ and the buffer okt_buf are drawn and extracted. The pads okt_pad and okt_pad_ran
 |---|---|---|---|
 | in | input | gate inductor Lg, then the 1 nF DC block and the 50 ohm port | M1's gate through its pad; biased on chip through 10 kohm |
 | s | analog | source inductor Ls to ground | M1's source through its pad |
-| t1 | analog | tank inductor L1 to vdd | M2's drain, tank 1 |
-| t2 | analog | tank inductor L2 to vdd | M4's drain, tank 2 |
-| out | output | ADC input, 2 pF | buffer output, DC about 0.6 V at tt |
+| t1 | analog | tank inductor L1 to vdd | M2's drain, tank 1; the pad clamps it to a diode either side of vdd |
+| t2 | analog | tank inductor L2 to vdd | M4's drain, tank 2; clamped as t1 |
+| out | output | ADC input, 2 pF | buffer output, DC about 0.55 V at tt when active; held at vss in standby |
 | range | input | CMOS level | vdd: high range, 0: low range, open: high range (weak pull-up); through a protected pad |
+| en | input | CMOS level | vdd: active, 0: standby, open: active (weak pull-up, about 1 uA into a pin held low); through a protected pad; threshold 0.46 to 0.53 of vdd (dc sweep at the five corners, schematic) |
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | | |
+
+Modes: active in the high range (en and range high or open), active in the low range (range low), and
+standby (en low, either range): the reference, its start-up, the legs and the vbs replica are off, the
+supply detector's divider alone draws current, M1's gate and the input DC block are emptied to vss, and
+out is held at vss. en's rising edge starts a wake pulse that recharges the DC block from the legs'
+boost; the wake, standby_current and standby_out rows below give the figures.
 
 ## Operating conditions
 
@@ -179,23 +191,26 @@ stops a transient once the kit's sidewall model reaches 0.1 V of forward bias.
 
 ## Absolute maximum ratings
 
-Stresses beyond these may damage the channel or move it outside the kit's models. The burst and range pin
-figures come from the absmax bench of the same characterisation run (drawn channel, extracted). The bench
-runs 1 us bursts of 80 MHz at the port in the high range, from -36 dBm available up by 2 dB a burst, and a
-post script (tools/absmax.py) takes the largest drain-source, gate-source and gate-drain voltage of every
-transistor of the simulated netlist. The rating is the 1.95 V to which the kit states its 1.8 V
-transistors' models valid, or the supply itself where the supply alone puts more across a transistor.
+Stresses beyond these may damage the channel or move it outside the kit's models. The port burst figures
+come from the burst bench of okatank.toml (bench/burst.spice with tools/burst.py and tools/stress.py): a
+1 us burst of +4 dBm available (1 V EMF behind 50 ohm, the overload bench's own) at 80 MHz through the
+board, in the high range, on the channel with its reference, legs and core extracted. The bench takes the
+largest drain-source, gate-source and gate-drain voltage of every transistor of the signal path and the
+bias lines against the 1.95 V to which the kit states its 1.8 V transistors' models valid; the inverters,
+timers and switch gates that the supply alone puts past 1.95 V at 1.98 V are judged apart, as their excess
+over the supply. The range pin's figure is from the absmax bench of the characterisation, run on the drawn
+channel before the tank clamp and the bias split, and not rerun since.
 
 | quantity | rating | condition, run |
 |---|---|---|
-| supply vdd to vss | 1.98 V | the specification's highest supply; at 1.98 V the range switches and the inverters already carry the supply, 30 mV over 1.95 V |
-| range pin | -0.14 to 1.95 V | tt at 1.8 V; -0.32 to 1.95 V at ss_cold, -0.33 to 1.95 V at ss_hot; absmax bench, pin swept through its pad at the operating point |
-| port burst, 1 us at 80 MHz, available power | -14 dBm | worst of tt, ss_cold (-14 dBm) and ss_hot (-12 dBm); at -12 dBm M4's drain-source reaches 2.00 V at tt and M3's gate-drain 2.22 V at ss_cold |
-| port burst at ff_hot and ff_cold | not stated | the smallest burst, -36 dBm, lifts the range switches' gates 2 to 3 mV over the 1.98 V that the supply puts across them, so the bench's rule gives no limit; up to -14 dBm the largest stress stays within 2.02 V at ff_hot and 2.01 V at ff_cold, and at -12 dBm M3's gate-drain reaches 2.33 and 2.26 V (post logs of the absmax bench) |
+| supply vdd to vss | 1.98 V | the specification's highest supply |
+| port burst, 1 us at 80 MHz, available power | +4 dBm at tt, ss_cold and ss_hot | burst bench; the per-corner figures are in the table of figures above (burst_stress) |
+| port burst at ff_hot and ff_cold | not rated | at ff_cold M1's drain-source reaches 2.06 V under the +4 dBm burst (burst bench); listed in signoff/pending |
+| range pin | -0.14 to 1.95 V | tt at 1.8 V; absmax bench, before the tank clamp (not rerun) |
 | temperature, operating | -40 to 105 C | the specification's range |
 
-A burst of -14 dBm available is 0.063 V of peak port voltage. The overload bench's 0.5 V burst (+4 dBm)
-lies far above it: that bench shows the channel's recovery, not a safe level.
+The tank pads' clamp holds each tank within a diode of vdd: before it, the same burst swung tank 1 from
+-0.69 to 2.76 V. The overload characterisation's burst is this bench's +4 dBm.
 
 ## Supply current by block
 
