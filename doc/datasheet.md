@@ -66,55 +66,49 @@ boost; the wake, standby_current and standby_out rows below give the figures.
 
 ## Figures
 
-Every figure below comes from `.ci/run` on a clean clone: `signoff run` on the six configurations of
-signoff/, at the five corners and with 30 fixed-seed mismatch samples where a row asks for them. The netlist
-column says what was simulated. "Extracted" means okt_core, okt_sk and okt_buf from their layouts with
-capacitance extracted by `signoff` from Magic (okatank.toml), with the pads as schematic; signoff labels
-such a row "on the schematic" because part of its netlist is. "Corrected" means the same three blocks from
-the netlists of tools/true_netlist.py, Magic's with the MIMs' double-counted metal4-to-metal3 overlap taken
-out (true.toml). "Model" means the Python model of model/, with its parameters from block decks at the same
-corner on the extracted netlist.
+The figures below come from `.ci/run` on a clean clone, on the commit that splits the bias and adds the
+tank clamp: `signoff run` on okatank.toml, bias.toml, core.toml, sk.toml and buf.toml, at the five corners
+and with 30 fixed-seed mismatch samples where a row asks for them. "Extracted" means okt_ref, okt_leg,
+okt_core, okt_sk and okt_buf from their layouts with capacitance extracted by `signoff` from Magic, with
+the pads as schematic; signoff labels such a row "on the schematic" because part of its netlist is. The
+okatank.toml figures were read from its benches' run logs while its slow benches and faults still ran; the
+corrected-netlist rows (true.toml) and the operating-point rows (margins.toml) of this circuit are not
+in this table. The README's results section says which rows were not yet read.
 
-| row | bench | limit | typical (tt) | worst | worst at | netlist |
-|---|---|---|---|---|---|---|
-| gain_hi: high-range gain at 80 MHz | ac | at least 20 dB | 36.24 dB | 33.86 dB | ss_hot | extracted |
-| gain_hi | ac | at least 20 dB | 36.30 dB | 34.10 dB | ss_hot | corrected |
-| gain_step: step between ranges at 80 MHz | ac | 10 to 14 dB | 12.67 dB | 12.05 to 13.08 dB | ss_hot, ff_cold | extracted |
-| gain_step | ac | 10 to 14 dB | 12.69 dB | 12.12 to 13.07 dB | ss_hot, ff_cold | corrected |
-| gain_step_mm: step, 30 mismatch samples | ac | 10 to 14 dB | | 12.40 to 12.91 dB | tt samples | extracted |
-| gain_step_mm | ac | 10 to 14 dB | | 12.43 to 12.94 dB | tt samples | corrected |
-| flat_hi: high-range ripple, 60 to 100 MHz | ac | at most 4 dB | 2.68 dB | 3.76 dB | ss_hot | extracted |
-| flat_hi | ac | at most 4 dB | 2.95 dB | 3.33 dB | ss_hot | corrected |
-| flat_lo: low-range ripple, 60 to 100 MHz | ac | at most 4 dB | 2.27 dB | 2.54 dB | ff_hot | extracted |
-| flat_lo | ac | at most 4 dB | 2.47 dB | 2.72 dB | ff_hot | corrected |
-| nf_hi: high-range noise figure at 80 MHz | noise | at most 4 dB | 2.44 dB | 3.83 dB | ss_hot | extracted |
-| nf_hi | noise | at most 4 dB | 2.33 dB | 3.66 dB | ss_hot | corrected |
-| s11_hi: worst S11, 70 to 90 MHz, high range | ac | at most -8 dB | -13.38 dB | -8.91 dB | ss_hot | extracted |
-| s11_hi | ac | at most -8 dB | -12.24 dB | -8.73 dB | ff_cold | corrected |
-| s11_lo: worst S11, 70 to 90 MHz, low range | ac | at most -8 dB | -13.39 dB | -8.91 dB | ss_hot | extracted |
-| s11_lo | ac | at most -8 dB | -12.24 dB | -8.73 dB | ff_cold | corrected |
-| power_hi: supply power, high range | power | at most 25 mW | 11.49 mW | | tt only | extracted |
-| power_lo: supply power, low range | power | at most 25 mW | 10.96 mW | | tt only | extracted |
-| function_tt: chain transient, 80 MHz burst | chain | at least 20 dB | 36.28 dB | | tt only | extracted |
-| function: chain transient, every corner | chain | at least 20 dB | 36.28 dB | 33.90 dB | ss_hot | extracted |
-| sk_stability: filter loop gain margin | sk_loop | at least 3 dB | 6.01 dB | 5.74 dB | ss_hot | extracted |
-| startup: 10 us supply ramp to current within 2% | startup | at most 10 us | 2.90 us | 7.20 us | ss_cold | extracted |
-| startup_slow: 60 us and 1 ms ramps | startup_ramp | at most 10 us | 0 us | 0 us | every corner | extracted |
-| startup_dip: dips to 0 and 0.65 V for 2 and 20 us | startup_dip | at most 10 us | 2.73 us | 4.72 us | ss_hot, 20 us to 0 V | extracted |
-| model_agree: model peak gain against transistors | model | at most 1 dB | 0.06 dB | 0.10 dB | ff_cold | model and extracted |
-| iip3_lo: low-range IIP3, stretch | model | at least -5 dBm | -20.4 dBm, unmet | | tt only | model |
-| pe_bw_hi: pulse-echo -6 dB bandwidth, stretch | model | at least 45% | 43.9%, unmet | | tt only | model |
-| sk_headroom: filter current source headroom | sk_loop | at least 0.25 V | 0.49 V | 0.31 V | ss_cold | extracted |
-| sk_corner: filter -3 dB frequency | sk_loop | 115 to 145 MHz | 129.6 MHz | | tt only | extracted |
-| i_core: supply current, high range | power | at most 6.8 mA | 6.38 mA | | tt only | extracted |
-| expansion_lo: low-range gain 2 dB under its 1 dB point less the small-signal gain | expansion | at most 1 dB | -0.49 dB | -0.29 dB | ss_cold | extracted |
-| range_open_current: extra supply current with the range pin open | range_open | at most 1 uA | 0 uA | 0 uA | every corner | extracted |
-| range_open_high: open pin's gain against the high range's | range_open | at most 0.1 dB | 0.00 dB | 0.00 dB | every corner | extracted |
-| core_gain: port to tank 2, core alone (core.toml) | core | at least 20 dB | 38.08 dB | 36.51 dB | ss_cold | extracted core alone |
-| sk_margin: filter loop margin, filter alone drawn (sk.toml) | sk_loop | at least 3 dB | 5.95 dB | 5.69 dB | ss_hot | extracted filter |
-| buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | buf | at least -1.5 dB | -0.36 dB | -0.41 dB | ss_hot | extracted buffer |
-| sat_margin: least Vds - Vdsat (margins.toml) | op | at least 0.1 V | 0.34 V | 0.18 V | ss at 1.62 V, -40 C, typical R and C | schematic |
-| i_core_mm: supply current, 30 samples (margins.toml) | op | 5.9 to 7.2 mA | 6.38 mA | 6.09 to 6.70 mA | tt samples | schematic |
+| figure (bench) | limit | tt | worst, extracted |
+|---|---|---|---|
+| gain_hi: high-range gain at 80 MHz (ac) | at least 20 dB | 36.31 dB | 33.89 dB (ss_hot) |
+| gain_step: step between ranges at 80 MHz (ac) | 10 to 14 dB | 12.65 dB | 12.01 to 13.08 dB |
+| gain_step_mm: step, 30 samples at tt (ac) | 10 to 14 dB | | 12.29 to 12.97 dB |
+| flat_hi: high-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.65 dB | 3.88 dB (ss_hot) |
+| flat_lo: low-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.29 dB | 2.56 dB (ff_hot) |
+| nf_hi: high-range noise figure at 80 MHz (noise) | at most 4 dB | 2.44 dB | 3.83 dB (ss_hot) |
+| s11_hi: worst S11, 70 to 90 MHz, high range (ac) | at most -8 dB | -13.32 dB | -8.86 dB (ss_hot) |
+| s11_lo: worst S11, 70 to 90 MHz, low range (ac) | at most -8 dB | -13.32 dB | -8.86 dB (ss_hot) |
+| power_hi, power_lo: supply power (power) | at most 25 mW | 11.49, 10.97 mW | tt only |
+| function: chain transient, 80 MHz burst (chain) | at least 20 dB | 36.34 dB | 33.92 dB (ss_hot) |
+| sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 6.03 dB | 5.78 dB (ss_hot) |
+| startup: 10 us ramp's end to core current within 2% (startup) | at most 10 us | 0.00 us | 1.34 us (ss_cold) |
+| startup_slow: 60 us and 1 ms ramps (startup_ramp) | at most 10 us | 0 us | 0 us (every corner and ramp) |
+| startup_dip: dips to 0 and 0.65 V for 2 and 20 us (startup_dip) | at most 10 us | | 3.92 us (ss_cold, 20 us at 0 V) |
+| sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.49 V | 0.28 V (ss_cold) |
+| sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.6 MHz | tt only |
+| i_core: supply current, high range (power) | at most 6.8 mA | 6.38 mA | tt only |
+| expansion_lo: low-range gain expansion (expansion) | at most 1 dB | -0.49 dB | -0.52 dB (ff_cold) |
+| range_open_current, en_open_current: extra current, pin open (open_pin) | at most 1 uA | 0 uA | 0 uA (every corner) |
+| range_open_high, en_open_active: open pin against the pin held high (open_pin) | at most 0.1 dB | 0.00 dB | 0.00 dB (every corner) |
+| standby_current: supply current, en low (standby) | at most 20 uA | 6.32 uA | 8.29 uA (ff_cold) |
+| standby_out: out's level from vss in standby (standby) | at most 10 mV | 0.0001 mV | 0.0035 mV (ff_hot) |
+| wake: en's edge to current within 2% and gain within 0.5 dB, from the standby operating point (wake, hold 0) | at most 5 us | 3.22 us | 4.53 us (ss_cold) |
+| core_gain: port to tank 2, core alone (core.toml) | at least 20 dB | 38.15 dB | 36.62 dB (ss_cold) |
+| bias_vb1: vb1 leg current, reference and legs alone (bias.toml) | 63 to 238 uA | 123.2 uA | 84.7 to 180.8 uA |
+| sk_margin: filter loop margin, filter alone drawn (sk.toml) | at least 3 dB | 5.97 dB | 5.72 dB (ss_hot) |
+| buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | at least -1.5 dB | -0.36 dB | -0.39 dB (ss_hot) |
+
+Unmet rows, from one bench at one corner on this circuit (extracted), listed in signoff/pending:
+burst_stress 1.80 V at tt and 2.06 V at ff_cold (M1's drain-source) against at most 1.95 V; burst_rail
+0.21 V at tt against at most 0.05 V; range_glitch 42.3 mV at tt against at most 10 mV (range_settle 0.79 us,
+met at tt).
 
 The two stretch rows gate nothing and are printed unmet. The low-range IIP3 is set by the second stage,
 whose gate sees the first stage's 28 dB of gain; the low range's degeneration raised the transistor
@@ -158,7 +152,8 @@ The bandwidth is the -6 dB width of the echo's spectrum over its centre.
 ## Characterisation
 
 These figures come from `make characterise` (tools/characterise.py, benches in characterise/), run once
-outside CI on the drawn channel: okt_core, okt_sk and okt_buf extracted by Magic with capacitance, the pads
+outside CI on the drawn channel before the tank clamp and the bias split (not rerun since; listed in
+signoff/pending): okt_core, okt_sk and okt_buf extracted by Magic with capacitance, the pads
 schematic, at the five corners (43 minutes on six workers). The full table, with every bench's method, is
 doc/characterisation.md, which that command generates.
 
@@ -223,24 +218,29 @@ The tank pads' clamp holds each tank within a diode of vdd: before it, the same 
 | bias lines | 0.33 mA |
 | total | 6.38 mA (11.49 mW at 1.8 V) |
 
-The split comes from the op bench (margins.toml, tt, schematic). The total is the power bench's (tt,
-extracted).
+The split comes from the op bench (margins.toml, tt, schematic, before the bias split). The total is the
+power bench's (tt, extracted): 6.38 mA on the split bias too. In standby the channel draws 6.32 uA at tt and
+8.29 uA at worst (ff_cold), most of it the supply detector's divider (standby bench, extracted).
 
 ## Layout
 
-The channel's on-chip signal path is drawn as three cells, each from the kit's device generators by a short
-Magic script in layout/: okt_core, okt_sk and okt_buf. The pads stay schematic.
+The channel's on-chip circuit is drawn as five cells, each from the kit's device generators by a short
+Magic script in layout/: okt_ref, okt_leg, okt_core, okt_sk and okt_buf. The pads stay schematic.
 
 | cell | size | area | configuration |
 |---|---|---|---|
-| okt_core: input stage, second stage and range switch, bias | 306.0 x 165.3 um | 50582 um2 | core.toml: DRC clean, LVS match |
+| okt_ref: reference, start-up, supply detector, timers, enable | 197.3 x 44.9 um | 8857 um2 | bias.toml: DRC clean, LVS match |
+| okt_leg: one channel's legs and its wake boost | | 8567 um2 | bias.toml: DRC clean, LVS match |
+| okt_core: input stage, second stage and range switch, bias receivers | | 45227 um2 | core.toml: DRC clean, LVS match |
 | okt_sk: coupling, Sallen-Key filter | 150.0 x 75.0 um | 11250 um2 | sk.toml: DRC clean, LVS match |
 | okt_buf: output follower | 34.2 x 31.7 um | 1084 um2 | buf.toml: DRC clean, LVS match |
-| channel | | 62916 um2 | |
+| channel | | 74985 um2 | |
 
+okt_ref and okt_leg are rows of small devices over their rails, with the timers' MIMs over the
+reference's devices; the leg's wake boost is 200 fingers in four bands. The areas are from the CI run's
+bias.toml and core.toml (the old okt_core, with the bias inside it, was 306.0 x 165.3 um, 50582 um2).
 In okt_core, M1 is drawn around its vb1 reference with dummies, and its source track is strapped along the
-row to the Cgs array's metal 3 sheet. The beta multiplier's pair and pfet mirror are interdigitated with
-dummies. R2, R_sh and the low-range degeneration are one row of identical res_high_po units with dummies.
+row to the Cgs array's metal 3 sheet. The bias receivers sit under the input stage. R2, R_sh and the low-range degeneration are one row of identical res_high_po units with dummies.
 Stage 2 returns to the vss pin on its own metal 3 path, clear of the input stage's rail. A guard ring
 surrounds the input stage. okt_sk sits beside okt_core with its in pin level with the core's t2 pin and its
 vdd rail on the core's vdd spine: Cc2 is four 30 um MIM units, C1 and C2 are six and two units of one 10 um
@@ -249,7 +249,7 @@ source are two rows of 40 fingers each, the follower in its own n-well tied to o
 follower in an isolated p-well tapped to out inside a deep n-well tapped to vdd, the sink as a 22-finger
 array and the sink's gate filter under a MIM.
 
-![the drawn channel: okt_core, okt_sk, okt_buf](okatank_channel_layout.png)
+![the drawn channel: okt_ref, okt_leg, okt_core, okt_sk, okt_buf](okatank_channel_layout.png)
 
 ## Plots
 
