@@ -89,12 +89,13 @@ samples where it asks for them.
 | standby_current: supply current, en low (standby) | at most 20 uA | 6.32 uA | 8.29 uA (ff_cold) |
 | standby_out: out's level from vss in standby (standby) | at most 10 mV | 0.0001 mV | 0.0035 mV (ff_hot) |
 | wake: en's edge to current within 2% and gain within 0.5 dB, from the standby operating point (wake, hold 0) | at most 5 us | 3.22 us | 4.53 us (ss_cold) |
+| wake after a 2 us standby (wake, hold 2u) | at most 5 us | 3.23 us | 4.68 us (ss_cold; ff_hot and ff_cold not finished) |
 | core_gain: port to tank 2, core alone (core.toml) | at least 20 dB | 38.15 dB | 36.62 dB (ss_cold) |
 | bias_vb1: vb1 leg current, reference and legs alone (bias.toml) | 63 to 238 uA | 123.2 uA | 84.7 to 180.8 uA |
 | sk_margin: filter loop margin, filter alone drawn (sk.toml) | at least 3 dB | 5.97 dB | 5.72 dB (ss_hot) |
 | buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | at least -1.5 dB | -0.36 dB | -0.39 dB (ss_hot) |
 
-Not in the table, from the same run: the wake row's 2 us standby case, the burst rows, the range toggle
+Not in the table, from the same run: the 2 us standby case at ff_hot and ff_cold, the burst rows, the range toggle
 rows, the model rows, the planted faults, and true.toml and margins.toml, which had not finished when
 this table was written. Earlier runs of the same benches on this commit's circuit (one bench at one
 corner, extracted): burst_stress 1.80 V at tt and 2.06 V at ff_cold (M1's drain-source), unmet at the fast
