@@ -47,64 +47,14 @@ set mirror_top [expr {$row_p_top + 0.5 + $rail}]
 set well_left 1.0
 set cx [pfet_row [expr {$well_left + 1.4}] [list xpbu $pullup_w $pullup_l vpb wk]]
 set mirror_pitch 2.0
-set groups [list dummy 1 vb1 $vb1_fingers dummy 1 vb2 $vb2_fingers vbb $vbb_fingers rep $rep_fingers dummy 1]
-set p_yb [expr {$row_p_top - $mirror_w}]
-set p_yg [expr {$p_yb - 0.32}]
-set p_ym [expr {$row_p_top - $mirror_w / 2.0}]
-set x [expr {$cx + 1.0}]
-set mirror_left $x
-set unit 0
-set e [expr {$mirror_l / 2.0 + 0.145}]
-set run_net ""
-
-# gate bar of one run of fingers with a common gate
-proc close_run {} {
-    global run_net run_first run_last e p_yg
-    if {$run_net eq ""} return
-    rect m1 [expr {$run_first - $e - 0.115}] [expr {$p_yg - 0.115}] [expr {$run_last + $e + 0.16}] [expr {$p_yg + 0.115}]
-    drop $run_net [expr {$run_last + $e}] [expr {$p_yg - 0.1}]
-    set run_net ""
+set mirror_left [expr {$cx + 1.0}]
+set fingers [list dummy {*}[lrepeat $vb1_fingers vb1] dummy {*}[lrepeat $vb2_fingers vb2] \
+    {*}[lrepeat $vbb_fingers vbb] {*}[lrepeat $rep_fingers rep] dummy]
+set mirror_right [mirror_row $mirror_left $mirror_w $mirror_l $mirror_pitch vp $fingers $well_left]
+# an output's pin under the middle of its own fingers
+foreach net {vb1 vb2 vbb rep} count [list $vb1_fingers $vb2_fingers $vbb_fingers $rep_fingers] {
+    set pin($net) [expr {$mirror_left + $mirror_pitch * ([lsearch $fingers $net] + int($count / 2))}]
 }
-
-# a dummy finger: both strips on vdd, its gate tied to its source
-proc dummy {x yt p_yb p_yg} {
-    global e
-    rect m1 [expr {$x - $e - 0.115}] [expr {$yt - 0.2}] [expr {$x - $e + 0.115}] [expr {$yt + 0.7}]
-    rect m1 [expr {$x + $e - 0.115}] [expr {$p_yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$p_yb + 0.2}]
-    rect m1 [expr {$x - 0.48}] [expr {$p_yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$p_yg + 0.115}]
-}
-
-foreach {group count} $groups {
-    if {$group eq "dummy"} close_run
-    set group_left $x
-    for {set i 0} {$i < $count} {incr i} {
-        pfet xpm_$unit $mirror_w $mirror_l $x $row_p_top
-        incr unit
-        rect m1 [expr {$x + $e - 0.115}] [expr {$row_p_top - 0.2}] [expr {$x + $e + 0.115}] [expr {$row_p_top + 0.7}]
-        if {$group eq "dummy"} {
-            dummy $x $row_p_top $p_yb $p_yg
-        } else {
-            if {$run_net eq ""} {set run_net vp; set run_first $x}
-            set run_last $x
-            via1 [expr {$x - $e}] $p_ym
-            if {![info exists strap_start($group)]} {set strap_start($group) [expr {$x - $e}]}
-            set strap_end($group) [expr {$x - $e}]
-        }
-        set x [expr {$x + $mirror_pitch}]
-    }
-    # an output's pin under the middle of its own fingers
-    if {$group ne "dummy"} {
-        set pin($group) [expr {$group_left + $mirror_pitch * int($count / 2)}]
-    }
-}
-close_run
-set mirror_right [expr {$x - $mirror_pitch + 1.2}]
-foreach net [array names strap_start] {
-    rect m2 [expr {$strap_start($net) - 0.16}] [expr {$p_ym - 0.2}] [expr {$strap_end($net) + 0.16}] [expr {$p_ym + 0.2}]
-    m2box $net [expr {$strap_start($net) - 0.16}] [expr {$p_ym - 0.2}] [expr {$strap_end($net) + 0.16}] [expr {$p_ym + 0.2}]
-    drop $net $strap_start($net) $p_ym m2
-}
-vdd_well $well_left [expr {$mirror_right + 0.3}] $p_yb
 
 # nfets under the mirror row: the boost gate's pass switch, then the boost's switch onto vb1, each moved
 # clear of the mirror's drops
@@ -119,6 +69,8 @@ set band_right [expr {$mirror_left + ($band_fingers + 1) * $mirror_pitch + 1.2}]
 set x_vpb [expr {max($band_right, $mirror_right, $n_right) + 1.2}]
 set x_bst [expr {$x_vpb + 1.6}]
 set band_rail 2.0
+# a finger's strips, either side of its centre
+set e [expr {$mirror_l / 2.0 + 0.145}]
 set band_bottom $mirror_top
 set left $boost_fingers
 for {set b 0} {$b < $bands} {incr b} {
@@ -131,19 +83,13 @@ for {set b 0} {$b < $bands} {incr b} {
     set band_top [expr {$yt + 0.5 + $band_rail}]
     set x $mirror_left
     for {set i 0} {$i < $count + 2} {incr i} {
-        pfet xpb_${b}_$i $mirror_w $mirror_l $x $yt
-        rect m1 [expr {$x + $e - 0.115}] [expr {$yt - 0.2}] [expr {$x + $e + 0.115}] [expr {$yt + 0.7}]
-        if {$i == 0 || $i == $count + 1} {
-            dummy $x $yt $yb $yg
-        } else {
-            via1 [expr {$x - $e}] $ym
-        }
+        mirror_finger xpb_${b}_$i $x $yt $mirror_w $mirror_l [expr {$i == 0 || $i == $count + 1 ? "dummy" : "bst"}]
         set x [expr {$x + $mirror_pitch}]
     }
     set first [expr {$mirror_left + $mirror_pitch}]
     set last [expr {$mirror_left + $count * $mirror_pitch}]
     # gate bar, then on metal 2 past the right dummy to the vpb riser
-    rect m1 [expr {$first - $e - 0.115}] [expr {$yg - 0.115}] [expr {$last + $e + 0.16}] [expr {$yg + 0.115}]
+    gate_bar $first $last $yg $mirror_l
     via1 [expr {$last + $e}] $yg
     rect m2 [expr {$last + $e - 0.16}] [expr {$yg - 0.16}] [expr {$x_vpb + 0.3}] [expr {$yg + 0.16}]
     rect m2 [expr {$x_vpb - 0.3}] [expr {$yg - 0.3}] [expr {$x_vpb + 0.3}] [expr {$yg + 0.3}]
@@ -188,18 +134,7 @@ foreach net {vp wk vb1 bst vb2 vbb rep} {
     bottom_pin $net [free_pin $net $pin($net)] $port_index($net)
 }
 
-draw_tracks
-crossings
-rails $width $mirror_top
-box values 0um 0um [snapped $width]um [snapped $rail]um
-label vss c metal1
-port make $port_index(vss)
-box values 0um [snapped [expr {$row_p_top + 0.5}]]um [snapped $width]um [snapped $mirror_top]um
-label vdd c metal1
-port make $port_index(vdd)
-select top cell
-property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
-select clear
+close_cell $width $height $port_index(vss) $port_index(vdd) $mirror_top
 
 puts "okt_leg size [format %.2f $width] x [format %.2f $height]"
 writeall force

@@ -111,18 +111,7 @@ rect m1 [expr {$r5_x - 0.125}] [expr {$rail - 0.2}] [expr {$r5_x + 0.125}] [expr
 drop vbs $r5_x [expr {$r5_y + [res_ends $r5_l]}]
 set width [expr {$r5_x + 2.0}]
 
-draw_tracks
-crossings
-rails $width $height
-box values 0um 0um [snapped $width]um [snapped $rail]um
-label vss c metal1
-port make $port_index(vss)
-box values 0um [snapped [expr {$row_p_top + 0.5}]]um [snapped $width]um [snapped $height]um
-label vdd c metal1
-port make $port_index(vdd)
-select top cell
-property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
-select clear
+close_cell $width $height $port_index(vss) $port_index(vdd)
 
 # the size and the pins' places, for the core that places this cell
 set f [open okt_rcv_pins.tcl w]

@@ -103,64 +103,15 @@ foreach {name w l d g s} $small_pfets {
     }
 }
 
-# pfet mirror row, one finger a unit: the pair interleaved, the start-up's kick and the detector's copy
+# pfet mirror row, one finger a unit: the pair interleaved, mpa's fingers (drain on the gate bar) first and
+# last of every four, then the start-up's kick and the detector's copy, dummies at both ends and between
 set mirror_pitch 2.0
-set groups [list dummy 1 pair [expr {2 * $pair_fingers}] dummy 1 kick $kick_fingers \
-    bad $detector_fingers dummy 1]
-set p_yb [expr {$row_p_top - $mirror_w}]
-set p_yg [expr {$p_yb - 0.32}]
-set p_ym [expr {$row_p_top - $mirror_w / 2.0}]
-set x [expr {$cx + 1.0}]
-set mirror_left $x
-set unit 0
-set e [expr {$mirror_l / 2.0 + 0.145}]
-set run_net ""
-
-# gate bar of one run of fingers with a common gate
-proc close_run {} {
-    global run_net run_first run_last e p_yg
-    if {$run_net eq ""} return
-    rect m1 [expr {$run_first - $e - 0.115}] [expr {$p_yg - 0.115}] [expr {$run_last + $e + 0.16}] [expr {$p_yg + 0.115}]
-    drop $run_net [expr {$run_last + $e}] [expr {$p_yg - 0.1}]
-    set run_net ""
+set fingers dummy
+for {set i 0} {$i < 2 * $pair_fingers} {incr i} {
+    lappend fingers [expr {$i % 4 == 0 || $i % 4 == 3 ? "gate" : "vn"}]
 }
-
-foreach {group count} $groups {
-    if {$group eq "dummy"} close_run
-    for {set i 0} {$i < $count} {incr i} {
-        set name xpm_$unit
-        incr unit
-        pfet $name $mirror_w $mirror_l $x $row_p_top
-        rect m1 [expr {$x + $e - 0.115}] [expr {$row_p_top - 0.2}] [expr {$x + $e + 0.115}] [expr {$row_p_top + 0.7}]
-        if {$group eq "dummy"} {
-            rect m1 [expr {$x - $e - 0.115}] [expr {$row_p_top - 0.2}] [expr {$x - $e + 0.115}] [expr {$row_p_top + 0.7}]
-            rect m1 [expr {$x + $e - 0.115}] [expr {$p_yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$p_yb + 0.2}]
-            rect m1 [expr {$x - 0.48}] [expr {$p_yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$p_yg + 0.115}]
-        } else {
-            if {$run_net eq ""} {set run_net vp; set run_first $x}
-            set run_last $x
-            if {$group eq "pair" && ($i % 4 == 0 || $i % 4 == 3)} {
-                # mpa finger: drain tied to the gate bar
-                rect m1 [expr {$x - $e - 0.115}] [expr {$p_yg - 0.115}] [expr {$x - $e + 0.115}] [expr {$p_yb + 0.2}]
-            } else {
-                set net $group
-                if {$group eq "pair"} {set net vn}
-                via1 [expr {$x - $e}] $p_ym
-                if {![info exists strap_start($net)]} {set strap_start($net) [expr {$x - $e}]}
-                set strap_end($net) [expr {$x - $e}]
-            }
-        }
-        set x [expr {$x + $mirror_pitch}]
-    }
-}
-close_run
-set mirror_right [expr {$x - $mirror_pitch + 1.2}]
-foreach net [array names strap_start] {
-    rect m2 [expr {$strap_start($net) - 0.16}] [expr {$p_ym - 0.2}] [expr {$strap_end($net) + 0.16}] [expr {$p_ym + 0.2}]
-    m2box $net [expr {$strap_start($net) - 0.16}] [expr {$p_ym - 0.2}] [expr {$strap_end($net) + 0.16}] [expr {$p_ym + 0.2}]
-    drop $net $strap_start($net) $p_ym m2
-}
-vdd_well $well_left [expr {$mirror_right + 0.3}] $p_yb
+lappend fingers dummy {*}[lrepeat $kick_fingers kick] {*}[lrepeat $detector_fingers bad] dummy
+set mirror_right [mirror_row [expr {$cx + 1.0}] $mirror_w $mirror_l $mirror_pitch vp $fingers $well_left]
 
 # small nfets: enable, off switch, standby holds, timers' inverters and the charge nand, resets, detector
 set small_nfets {
@@ -340,19 +291,7 @@ rect m4 [expr {$cg_c - 2.0}] $tg_bar $xi_tg [expr {$tg_bar + 0.6}]
 island tg $xi_tg $tg_bar
 set width [expr {max($xi_tg + 1.0, $vdd_x + 1.8)}]
 
-
-draw_tracks
-crossings
-rails $width $height
-box values 0um 0um [snapped $width]um [snapped $rail]um
-label vss c metal1
-port make $port_index(vss)
-box values 0um [snapped [expr {$row_p_top + 0.5}]]um [snapped $width]um [snapped $height]um
-label vdd c metal1
-port make $port_index(vdd)
-select top cell
-property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
-select clear
+close_cell $width $height $port_index(vss) $port_index(vdd)
 
 puts "okt_ref size [format %.2f $width] x [format %.2f $height]"
 writeall force

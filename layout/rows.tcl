@@ -1,7 +1,7 @@
 # drawing procedures that the bias cells share (okt_ref, okt_leg and okt_rcv): single-finger devices from
 # the kit's generators in an nfet row over the vss rail and a pfet row under the vdd rail, each terminal
 # dropped on metal 2 to a metal 1 track of its net in the channel between the rows. A script sets rail,
-# row_n_bottom and row_p_top, names its nets with tracks, draws, then calls draw_tracks.
+# row_n_bottom and row_p_top, names its nets with tracks, draws, then calls close_cell.
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # one track a net, upwards from y0
@@ -197,6 +197,82 @@ proc vdd_well {left right yb} {
     rect mcon [expr {$left + 0.5}] [expr {$row_p_top + 1.5}] [expr {$right - 0.5}] [expr {$row_p_top + 1.8}]
 }
 
+# one pfet finger of a mirror, its diffusion top at yt and its source strapped up to the rail over it; its
+# drain by what drain names: "dummy" ties drain and gate to the source, "gate" ties the drain down to the
+# gate bar (a diode finger), and a net takes a via at the diffusion's middle for that net's metal 2 strap
+proc mirror_finger {name x yt w l drain} {
+    set e [expr {$l / 2.0 + 0.145}]
+    set yb [expr {$yt - $w}]
+    set yg [expr {$yb - 0.32}]
+    pfet $name $w $l $x $yt
+    rect m1 [expr {$x + $e - 0.115}] [expr {$yt - 0.2}] [expr {$x + $e + 0.115}] [expr {$yt + 0.7}]
+    switch -- $drain {
+        dummy {
+            rect m1 [expr {$x - $e - 0.115}] [expr {$yt - 0.2}] [expr {$x - $e + 0.115}] [expr {$yt + 0.7}]
+            rect m1 [expr {$x + $e - 0.115}] [expr {$yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$yb + 0.2}]
+            rect m1 [expr {$x - 0.48}] [expr {$yg - 0.115}] [expr {$x + $e + 0.115}] [expr {$yg + 0.115}]
+        }
+        gate {
+            rect m1 [expr {$x - $e - 0.115}] [expr {$yg - 0.115}] [expr {$x - $e + 0.115}] [expr {$yb + 0.2}]
+        }
+        default {
+            via1 [expr {$x - $e}] [expr {$yt - $w / 2.0}]
+        }
+    }
+}
+
+# the metal 1 gate bar of a run of mirror fingers from first to last, at yg; dropped to net's track at its
+# right end when net is given
+proc gate_bar {first last yg l {net ""}} {
+    set e [expr {$l / 2.0 + 0.145}]
+    rect m1 [expr {$first - $e - 0.115}] [expr {$yg - 0.115}] [expr {$last + $e + 0.16}] [expr {$yg + 0.115}]
+    if {$net ne ""} {drop $net [expr {$last + $e}] [expr {$yg - 0.1}]}
+}
+
+# a pfet mirror row under the vdd rail, one finger a unit from x at pitch, each finger named xpm_ and its
+# place in the row, each finger's drain as fingers gives it (see mirror_finger). Each run of fingers between
+# dummies has a gate bar dropped to gate's track; each drain net a metal 2 strap along its fingers' middles,
+# dropped to its track at its first finger. The n-well on vdd reaches from well_left to past the row's right
+# end. Returns the row's right end
+proc mirror_row {x w l pitch gate fingers well_left} {
+    global row_p_top
+    set yg [expr {$row_p_top - $w - 0.32}]
+    set ym [expr {$row_p_top - $w / 2.0}]
+    set e [expr {$l / 2.0 + 0.145}]
+    set run {}
+    set nets {}
+    set unit 0
+    foreach drain $fingers {
+        if {$drain eq "dummy" && $run ne ""} {
+            gate_bar {*}$run $yg $l $gate
+            set run {}
+        }
+        mirror_finger xpm_$unit $x $row_p_top $w $l $drain
+        incr unit
+        if {$drain ne "dummy"} {
+            if {$run eq ""} {set run [list $x $x]}
+            lset run 1 $x
+        }
+        if {$drain ni {dummy gate}} {
+            if {$drain ni $nets} {
+                lappend nets $drain
+                set strap_start($drain) [expr {$x - $e}]
+            }
+            set strap_end($drain) [expr {$x - $e}]
+        }
+        set x [expr {$x + $pitch}]
+    }
+    if {$run ne ""} {gate_bar {*}$run $yg $l $gate}
+    set right [expr {$x - $pitch + 1.2}]
+    foreach net $nets {
+        rect m2 [expr {$strap_start($net) - 0.16}] [expr {$ym - 0.2}] [expr {$strap_end($net) + 0.16}] [expr {$ym + 0.2}]
+        m2box $net [expr {$strap_start($net) - 0.16}] [expr {$ym - 0.2}] [expr {$strap_end($net) + 0.16}] [expr {$ym + 0.2}]
+        drop $net $strap_start($net) $ym m2
+    }
+    vdd_well $well_left [expr {$right + 0.3}] [expr {$row_p_top - $w}]
+    return $right
+}
+
 # the channel's tracks, each from its first drop to its last
 proc draw_tracks {} {
     global track ends
@@ -217,6 +293,25 @@ proc rails {width height} {
     rect li 0.4 [expr {$tap - 0.6}] [expr {$width - 0.4}] [expr {$tap + 0.8}]
     rect mcon 0.5 [expr {$tap + 0.3}] [expr {$width - 0.5}] [expr {$tap + 0.7}]
     rect m1 0 [expr {$row_p_top + 0.5}] $width $height
+}
+
+# the cell's closing: the channel's tracks, the metal 2 crossings in the log, the rails with the vss and vdd
+# ports on them (the vdd rail up to top, the cell's top unless given), and the fixed outline, width by height
+proc close_cell {width height vss_index vdd_index {top ""}} {
+    global rail row_p_top
+    if {$top eq ""} {set top $height}
+    draw_tracks
+    crossings
+    rails $width $top
+    box values 0um 0um [snapped $width]um [snapped $rail]um
+    label vss c metal1
+    port make $vss_index
+    box values 0um [snapped [expr {$row_p_top + 0.5}]]um [snapped $width]um [snapped $top]um
+    label vdd c metal1
+    port make $vdd_index
+    select top cell
+    property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
+    select clear
 }
 
 # a pin on the bottom edge: a 2 um metal 2 tab over the vss rail, then up to the net's track
