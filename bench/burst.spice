@@ -2,12 +2,13 @@ okatank burst: voltage across every transistor's terminals under a 1 us burst of
 .include ip/okatank.spice
 .include bench/board.spice
 
-* the overload characterisation's timing: supply ramp, bias settled by 30 us, then the burst
-.param f_burst=80e6 t_burst=30u t_length=1u t_edge=50n t_tail=200n emf=1
+* the channel starts from its running operating point (the input dc block charged, the power-up timer
+* done), as after a long run; the burst comes after 1 us of quiet, which is read as well
+.param f_burst=80e6 t_burst=1u t_length=1u t_edge=50n t_tail=200n emf=1
 
-* supply ramp, high range
-vsup vdd 0 pwl(0 0 10u {vdd})
-vrange rangedrv 0 pwl(0 0 10u {vdd})
+* supply, high range
+vsup vdd 0 {vdd}
+vrange rangedrv 0 {vdd}
 rrange rangedrv range 1k
 
 * port: 1 V emf peak behind 50 ohm, 0.5 V available (+4 dBm), from a zero crossing; its envelope rises and
@@ -20,30 +21,33 @@ xboard port g s t1 t2 vdd 0 okt_board
 xdut g s t1 t2 out range vdd vdd 0 okatank
 cadc out 0 2p
 
-* the terminals of every transistor (tools/burst.py reads them): every node voltage of the run, kept from
-* 29 us on (the transient's start time below), since the reader's node list follows the netlist
+* the terminals of every transistor (tools/burst.py reads them): every node voltage of the run, since the
+* reader's node list follows the netlist
 .save all
 
 .control
 set num_threads=1
 set filetype=binary
-option trtol=1 reltol=1e-4
+* the step follows the truncation error closely (trtol 1): with the default trtol the reader found 2.10 V on
+* M3 at tt where this finds 1.80 V; reltol 1e-3 reads the same peaks as 1e-4 within 2 mV at tt and ff_cold.
+* At most 0.2 ns a step, so that a sampled peak of the tone lies within 0.13% of its amplitude
+option trtol=1 reltol=1e-3
 * the pads' esd diodes to vss are run without their sidewall junction (3 fF of a pad's 215 fF): with the
 * kit's sidewall potential of 0.2 V, ngspice stops the transient where such a diode reaches 0.1 V forward
 alter @d.xdut.xchain.xpin.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xps.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xpt1.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xpt2.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
-tran 10n 31.2u 29u
-if time[length(time) - 1] < 31.2u*0.99999
+tran 10n 2.2u 0 0.2n
+if time[length(time) - 1] < 2.2u*0.99999
   echo "error: transient stopped short; no figures"
   quit 1
 end
 
 * bias settled before the burst
 let isup = -i(vsup)
-meas tran i_early avg isup from=29.0u to=29.5u
-meas tran i_late avg isup from=29.5u to=30.0u
+meas tran i_early avg isup from=0 to=0.5u
+meas tran i_late avg isup from=0.5u to=1.0u
 let i_core = i_late*1e3
 let drift = abs(i_late - i_early)/i_late
 echo "i_core_ma = $&i_core"

@@ -2,10 +2,10 @@ okatank range_toggle: the step at out when the range pin changes, port quiet, bo
 .include ip/okatank.spice
 .include bench/board.spice
 
-* supply ramp with the range pin high; the pin falls at 30 us and rises at 34 us with 2 ns edges, through
-* the pin driver's 1 kohm
-vsup vdd 0 pwl(0 0 10u {vdd})
-vrange rangedrv 0 pwl(0 0 10u {vdd} 30u {vdd} 30.002u 0 34u 0 34.002u {vdd})
+* the channel starts from its running operating point with the range pin high; the pin falls at 2 us and
+* rises at 6 us with 2 ns edges, through the pin driver's 1 kohm
+vsup vdd 0 {vdd}
+vrange rangedrv 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 6u 0 6.002u {vdd})
 rrange rangedrv range 1k
 
 * quiet port
@@ -23,16 +23,16 @@ set num_threads=1
 * the 1 mV band needs the output level to a few microvolts: a relative tolerance of 1e-5 on a level near
 * 0.55 V; the step held to 5 ns in the tails
 option reltol=1e-5
-tran 1n 38u 0 5n
-if time[length(time) - 1] < 38u*0.99999
+tran 1n 10u 0 5n
+if time[length(time) - 1] < 10u*0.99999
   echo "error: transient stopped short; no figures"
   quit 1
 end
 
 * bias settled before the first edge
 let isup = -i(vsup)
-meas tran i_early avg isup from=29.0u to=29.5u
-meas tran i_late avg isup from=29.5u to=30.0u
+meas tran i_early avg isup from=1.0u to=1.5u
+meas tran i_late avg isup from=1.5u to=2.0u
 let i_core = i_late*1e3
 let drift = abs(i_late - i_early)/i_late
 echo "i_core_ma = $&i_core"
@@ -47,12 +47,12 @@ end
 
 * out's level before each edge and 3.5 us after it, each over 0.5 us, with the 0.5 us before it as the
 * check that out has settled there
-meas tran before_early avg v(out) from=29.0u to=29.5u
-meas tran before avg v(out) from=29.5u to=30.0u
-meas tran low_early avg v(out) from=33.0u to=33.5u
-meas tran low avg v(out) from=33.5u to=34.0u
-meas tran high_early avg v(out) from=37.0u to=37.5u
-meas tran high avg v(out) from=37.5u to=38.0u
+meas tran before_early avg v(out) from=1.0u to=1.5u
+meas tran before avg v(out) from=1.5u to=2.0u
+meas tran low_early avg v(out) from=5.0u to=5.5u
+meas tran low avg v(out) from=5.5u to=6.0u
+meas tran high_early avg v(out) from=9.0u to=9.5u
+meas tran high avg v(out) from=9.5u to=10.0u
 let moving = vector(3)
 let moving[0] = abs(before - before_early)
 let moving[1] = abs(low - low_early)
@@ -67,8 +67,8 @@ end
 * each edge: the largest departure from the level before it, and the last time that out lies more than
 * 1 mV from the level after it, both over the 3.5 us that follow the edge
 let edges = vector(2)
-let edges[0] = 30u
-let edges[1] = 34u
+let edges[0] = 2u
+let edges[1] = 6u
 let from_level = vector(2)
 let from_level[0] = before
 let from_level[1] = low

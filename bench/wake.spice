@@ -1,15 +1,16 @@
-okatank wake: from the standby operating point, en rises with a 2 ns edge; an 80 MHz tone at the port all along
+okatank wake: en rises with a 2 ns edge; an 80 MHz tone at the port all along
 .include ip/okatank.spice
 .include bench/board.spice
 
-* en through the driver's resistance, low in the operating point, so the input dc block starts empty.
-* hold = 0 measures the wake at 1 us. A positive hold wakes at 1 us, runs to 15 us, holds en low for
-* hold and measures the second wake.
+* en through the driver's resistance. hold = 0: en low in the operating point, so the reference is off and
+* the input dc block starts empty, and en rises at 1 us. A positive hold: en high in the operating point, so
+* the channel starts settled as after a long run; en falls at 0.5 us, stays low for hold and rises again.
+* The run ends 14 us after the rising edge that is measured.
 .param hold=0
-.param edge={hold > 0 ? 15u + hold : 1u}
-.param low={hold > 0 ? 0 : vdd}
+.param edge={hold > 0 ? 0.502u + hold : 1u}
+.param init={hold > 0 ? vdd : 0}
 vsup vdd 0 {vdd}
-ven endrv 0 pwl(0 0 1u 0 1.002u {vdd} 15u {vdd} 15.002u {low} {15u + max(hold, 1u)} {low} {15.002u + max(hold, 1u)} {vdd})
+ven endrv 0 pwl(0 {init} 0.5u {init} 0.502u 0 {edge} 0 {edge + 2n} {vdd})
 ren endrv en 1k
 vrange rangedrv 0 {vdd}
 rrange rangedrv range 1k
@@ -40,21 +41,31 @@ let stop_s = edge_s + 14u
 set edge = $&edge_s
 set hold = $&hold_s
 set stop = $&stop_s
+* 50 points a cycle of the tone: at 0.5 ns the linear interpolation between the run's own points reads each
+* cycle's amplitude up to 0.07 dB low, by where the points fall
 tran 0.25n $stop 0 0.25n
 linearize
 let edge_s = $edge
 let hold_s = $hold
 let stop_s = $stop
 
-* the operating point must be the standby one: reference off, vb1 and the input dc block empty
+* hold = 0: the operating point must be the standby one, reference off, vb1 and the input dc block empty;
+* a positive hold: the running one
 let i_op = -i(vsup)[0]*1e6
 let vp_op = v(xdut.xchain.vp)[0] - v(vdd)[0]
 let vb1_op = v(xdut.xchain.vb1)[0]*1e3
 let g_op = v(g)[0]*1e3
 echo "i_op_ua = $&i_op"
-if i_op > 50 | vp_op < -0.1 | abs(vb1_op) > 20 | abs(g_op) > 20
-  echo "error: operating point is not the standby one (supply $&i_op uA, vp $&vp_op V from vdd, vb1 $&vb1_op mV, gate $&g_op mV); no figures"
-  quit 1
+if hold_s = 0
+  if i_op > 50 | vp_op < -0.1 | abs(vb1_op) > 20 | abs(g_op) > 20
+    echo "error: operating point is not the standby one (supply $&i_op uA, vp $&vp_op V from vdd, vb1 $&vb1_op mV, gate $&g_op mV); no figures"
+    quit 1
+  end
+else
+  if i_op < 3400
+    echo "error: operating point is not the running one (supply $&i_op uA); no figures"
+    quit 1
+  end
 end
 
 * supply current and the 80 MHz amplitude at out, each over the one cycle that ends at each point:
@@ -101,13 +112,16 @@ if gain_final < 10
   quit 1
 end
 
-* a short standby: the channel must have run before en fell
+* a short standby: the channel must have run, settled, before en fell (the cycles that end from 0.1 to
+* 0.4 us)
 if hold_s > 0
-  let k_run = floor((edge_s - hold_s - 1u - t_end[0])/dt)
-  let i_run = mean(i_cycle[k_run,k_run + floor(0.5u/dt)])*1e3
-  echo "i_before_ma = $&i_run"
-  if i_run < 3.4
-    echo "error: current $&i_run mA before the standby, bias not running; no figures"
+  let k_run = floor((0.1u - t_end[0])/dt)
+  let i_run = mean(i_cycle[k_run,k_run + floor(0.3u/dt)])
+  let i_run_ma = i_run*1e3
+  let run_off = abs(i_run/i_final - 1)
+  echo "i_before_ma = $&i_run_ma"
+  if i_run_ma < 3.4 | run_off > 0.02
+    echo "error: current $&i_run_ma mA before the standby, not the settled running one; no figures"
     quit 1
   end
 end

@@ -90,3 +90,12 @@ def test_creeping_standby_current_voids_the_run():
     assert code != 0
     with pytest.raises(ValueError):
         figures(output, ["standby_ua"])
+
+
+def test_short_standby_from_a_dead_operating_point_voids_the_run():
+    # the short-standby case must start from the running operating point
+    code, output = run("wake", "dead_load", params=".param hold=2u\n")
+    assert code != 0
+    assert "not the running one" in output
+    with pytest.raises(ValueError):
+        figures(output, ["wake_us"])
