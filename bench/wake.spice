@@ -95,9 +95,13 @@ let i_early = mean(i_cycle[k_early,k_final - 1])
 let a_early = mean(a_cycle[k_early,k_final - 1])
 let i_drift = abs(i_early - i_final)/(abs(i_final) + 1e-9)
 let a_drift = abs(a_early - a_final)/(a_final + 1e-9)
+* a channel still moving there has not woken within the run: its wake is at least the run's 14 us from the
+* edge, which is the figure printed
 if i_drift > 0.001 | a_drift > 0.0023
-  echo "error: still moving at the run's end (current by $&i_drift, amplitude by $&a_drift of final); no figures"
-  quit 1
+  let wake = (stop_s - edge_s)*1e6
+  echo "not settled: still moving at the run's end (current by $&i_drift, amplitude by $&a_drift of final); the wake is at least the run"
+  echo "wake_us = $&wake"
+  quit 0
 end
 let i_final_ma = i_final*1e3
 let gain_final = 20*log10((a_final + 1e-9)/1m)
@@ -134,8 +138,10 @@ let t_current = vecmax(off_current*t_end)
 let t_gain = vecmax(off_gain*t_end)
 let t_wake = vecmax(after*(off_current | off_gain)*t_end)
 if t_wake > stop_s - 4u
-  echo "error: outside the bands in the final windows; no figures"
-  quit 1
+  let wake = (stop_s - edge_s)*1e6
+  echo "not settled: outside the bands in the final windows; the wake is at least the run"
+  echo "wake_us = $&wake"
+  quit 0
 end
 let wake_current = (t_current - edge_s)*1e6*(t_current gt edge_s)
 let wake_gain = (t_gain - edge_s)*1e6*(t_gain gt edge_s)

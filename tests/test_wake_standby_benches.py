@@ -36,13 +36,21 @@ def test_gain_settles_last(hold, gain_sign):
     assert values["wake_us"] == pytest.approx(2.5, abs=CYCLE_US)
 
 
-def test_wake_that_never_settles_voids_the_run():
-    # the current still decays with 10 us at the run's end
-    code, output = run("wake", "wake_load", params=".param tau_current=10u\n")
-    assert code != 0
+@pytest.mark.parametrize("hold", ["0", "2u"])
+def test_wake_that_never_settles_reads_the_whole_run(hold):
+    # the current still decays with 10 us at the run's end: the wake is at least the run's 14 us after the edge
+    code, output = run("wake", "wake_load", params=f".param hold={hold} tau_current=10u\n")
+    assert code == 0, output[-2000:]
     assert "still moving" in output
-    with pytest.raises(ValueError):
-        figures(output, ["wake_us"])
+    assert figures(output, ["wake_us"])["wake_us"] == pytest.approx(14.0, abs=1e-6)
+
+
+def test_gain_still_moving_at_the_end_reads_the_whole_run():
+    # 0.7 dB off until 13 us after the edge, inside the final window, with the current settled: the
+    # amplitude moves between the two final windows
+    code, output = run("wake", "wake_load", params=".param tau_current=0.2u t_gain=13u\n")
+    assert code == 0, output[-2000:]
+    assert figures(output, ["wake_us"])["wake_us"] == pytest.approx(14.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("params", [".param vb1_stuck=1\n", ".param i_standby=6.4m\n"])

@@ -478,3 +478,33 @@ keep clear of their bottom plates, which at first shorted chg to vss.
 rails by design named okt_bias's devices; it now names the reference's enable, start-up, detector, timers
 and nand, the legs' boost and its gate pass, and the gates of the fast-charge switch and of the standby
 pull-downs. The burst deck saves every node, since the reader's node list follows the netlist.
+
+## Bench cost
+
+**Two planted faults ran out of time (signoff run okatank.toml, faults, clean-clone CI).** A fault simulates
+its row's transients one after another. The wake row's ten runs (two holds at five corners, each 15 to 31 us
+of the extracted channel at a 0.25 ns step, 8 to 18 minutes each) and the burst row's five (12 minutes each
+at tt, most of it the burst itself on trtol 1 and reltol 1e-4) passed the 60 minutes that a fault is given.
+Fixes, each compared at the same corner on the extracted channel:
+- The short-standby case starts from the running operating point, en falling at 0.5 us, instead of a
+  first wake and 14 us of run: 16.5 us in place of 31 us; 3.230 us against 3.234 us at tt.
+- The burst starts from the running operating point instead of a 10 us supply ramp and 20 us of settling;
+  the ramp was the cheap part, so this alone changed little (10.9 against 11.9 minutes at tt).
+- The burst runs on reltol 1e-3 with trtol 1 and a 0.2 ns largest step: 4 to 5 minutes a corner. The
+  stress reads 1.800 V at tt against 1.800 V and 2.065 V at ff_cold against 2.062 V. The default trtol
+  alone read 2.10 V on M3 at tt, and without the largest step the sampled peak of the test's known tone
+  read 1.891 V for 1.900 V.
+- The range toggle starts from the running operating point: 28 s against 103 s at tt, 42.31 against
+  42.29 mV.
+- A 0.5 ns step for the wake was tried and dropped: the linear interpolation between the run's points
+  reads a cycle's amplitude up to 0.07 dB low, which the bench's own test of a known tone caught.
+- The wake row is two rows, wake (from the standby operating point) and wake_short (after a 2 us
+  standby), so that the wake fault simulates the five runs of the row that it fails, and okatank.toml
+  sets patience = 2 for a loaded machine.
+
+**The wake fault voided its runs instead of failing the row (signoff run okatank.toml, faults, wake
+bench at tt on the patched copy).** With no wake pulse the input dc block recharges through 10 kohm alone,
+so the channel was still moving 14 us after the edge, and the bench printed an error and no figure, which
+is no catch. A channel still moving in the final windows, or outside its bands there, has not woken within
+the run: the bench now prints the run's 14 us from the edge as the wake, a lower bound that fails the row.
+A dead bias or a wrong operating point still voids the run.
