@@ -29,9 +29,15 @@ xrsb shm sh vss sky130_fd_pr__res_high_po w=5.73 l=2 $ unit
 xmp sh rgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=73.23 as=73.23 pd=534.8 ps=534.8 $ 6.6 ohm on at tt, under 3% of r_sh
 
 * range buffer
+* the switches step stage 2's current by about 0.36 mA at tt (the degeneration's dc drop), so their gates are
+* slowed: the degeneration switch turns over between 0.6 and 1.0 V on rgate, and each edge takes about 60 ns to
+* cross that window, so tank 2 sees L di/dt of a few mV instead of an 80 MHz kick
 xn1 rb range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 xp1 rb range vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ minimum inverter
-xn2 rgate rb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87 $ drives 1.5 pF of switch gates
-xp2 rgate rb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03 $ drives 1.5 pF of switch gates
+xn2 rgn rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls rgate down through xrd; its 0.5 kohm is small against xrd
+xp2 rgp rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls rgate up through xru; its 1 kohm is small against xru
+xru rgp rgate vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 110 kohm on 1.4 pF of gates, 150 ns: the rise crosses the window early, 60 to 125 ns at tt
+xrd rgn rgate vss sky130_fd_pr__res_high_po w=0.35 l=111 $ 100 kohm: the fall crosses the window late, so xnd speeds its start
+xnd rgate rgate rgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falling edge only: takes rgate quickly towards a threshold, weak against xrd inside the window; 35 to 100 ns at tt
 
 .ends okt_gain

@@ -118,10 +118,9 @@ place xrs sky130_fd_pr__res_high_po_5p73 $array_left $array_bottom l $unit_lengt
 place xmpa sky130_fd_pr__pfet_01v8 $shunt_left $shunt_bottom w $switch_finger l $switch_length nf $switch_fingers viagl 100
 place xmpb sky130_fd_pr__pfet_01v8 [expr {$shunt_left + $shunt_span}] $shunt_bottom w $switch_finger l $switch_length nf $switch_fingers
 
-# range buffer: nfets on the vss rail below the row, pfets beside the shunt pair in its well
-place xn2 sky130_fd_pr__nfet_01v8 92.4 5.0 w 6 l $buffer_length nf 2 viagb 100
+# range buffer: the first inverter on the vss rail below the row and beside the shunt pair in its well; the
+# slow final stage under the vdd strap, drawn with its own wiring further down
 place xn1 sky130_fd_pr__nfet_01v8 95.3 5.0 w 2 l $buffer_length nf 1 topc 1 botc 0 viagb 100
-place xp2 sky130_fd_pr__pfet_01v8 86.6 $shunt_bottom w 5 l $buffer_length nf 6
 place xp1 sky130_fd_pr__pfet_01v8 91.5 23.2 w 2 l $buffer_length nf 2
 select clear
 
@@ -286,8 +285,7 @@ draw metal4 0.1 25.8 3.5 27.0
 draw metal1 [expr {$switch_left + 0.6}] [expr {$switch_bottom + 0.395}] [expr {$switch_right - 0.1}] [expr {$switch_bottom + 0.625}]
 draw metal1 [expr {$switch_left + 1.1}] [expr {$switch_bottom + 5.945}] [expr {$switch_right + 0.6}] [expr {$switch_bottom + 6.4}]
 draw metal1 [expr {$switch_right + 0.2}] [expr {$switch_bottom + 0.395}] [expr {$switch_right + 0.6}] [expr {$switch_bottom + 6.4}]
-draw metal1 [expr {$switch_right - 0.1}] [expr {$switch_bottom + 0.395}] 91.6 6.0
-draw metal1 90.8 5.3 91.6 8.0
+draw metal1 [expr {$switch_right - 0.1}] [expr {$switch_bottom + 0.395}] 59.4 6.0
 # up through the row to the shunt pair's lower gate bar
 set riser_left 56.0
 set riser_right 59.4
@@ -346,21 +344,6 @@ draw metal2 $r2b_left 13.8 [expr {$width - 0.25}] 18.6
 draw via2 [expr {$width - 1.5}] 13.9 [expr {$width - 0.35}] 18.5
 
 # range buffer
-# xn2: sources to the rail, drains to rgate, gates to rb
-set n2 92.4
-draw metal2 [expr {$n2 + 0.35}] 3.0 [expr {$n2 + 1.75}] 6.95
-draw via1 [expr {$n2 + 0.45}] 3.1 [expr {$n2 + 1.65}] 4.7
-foreach k {0 2} {
-    set x [strip $n2 $switch_pitch $k]
-    via [expr {$x - 0.13}] 5.9 [expr {$x + 0.13}] 6.85
-}
-draw metal2 90.8 7.1 [expr {[strip $n2 $switch_pitch 1] + 0.13}] 8.0
-draw via1 90.95 7.2 91.45 7.9
-set x [strip $n2 $switch_pitch 1]
-via [expr {$x - 0.13}] 7.2 [expr {$x + 0.13}] 7.9
-draw metal1 [expr {$n2 - 0.45}] 5.395 [expr {$n2 + 0.955}] 5.625
-draw metal1 [expr {$n2 - 0.45}] 5.395 [expr {$n2 - 0.15}] 12.3
-draw metal1 [expr {$n2 - 0.45}] 11.945 98.7 12.3
 # xn1: source to the rail, drain to rb, gate to range
 set n1 95.3
 draw metal1 [expr {$n1 + 0.455}] 4.9 [expr {$n1 + 0.685}] 5.6
@@ -369,16 +352,6 @@ draw metal2 [expr {$n1 + 0.88}] 6.35 99.2 7.35
 draw metal1 [expr {$n1 + 0.645}] 7.635 [expr {$n1 + 0.935}] 9.55
 draw via1 [expr {$n1 + 0.645}] 8.95 [expr {$n1 + 0.935}] 9.5
 draw metal2 [expr {$n1 + 0.6}] 8.9 100.1 9.55
-# xp2: sources to vdd, drains to rgate at the shunt gate tie, gates to rb
-set p2 86.6
-strip_vias $p2 $switch_pitch 6 1 [expr {$shunt_centre - 2.1}] [expr {$shunt_centre - 0.4}]
-strip_vias $p2 $switch_pitch 6 0 [expr {$shunt_centre + 0.4}] [expr {$shunt_centre + 2.1}]
-draw metal2 [expr {$shunt_right + 0.3}] [expr {$shunt_centre - 2.2}] [expr {$p2 + 3.6}] [expr {$shunt_centre - 0.3}]
-draw via1 [expr {$shunt_right + 0.37}] [expr {$shunt_centre - 2.0}] [expr {$shunt_right + 0.63}] [expr {$shunt_centre - 0.5}]
-draw metal1 [expr {$p2 + 0.6}] [expr {$shunt_bottom + 0.195}] 91.1 [expr {$shunt_bottom + 0.625}]
-draw metal1 [expr {$p2 + 1.1}] [expr {$shunt_bottom + 6.035}] 91.1 [expr {$shunt_bottom + 6.465}]
-draw metal1 90.8 [expr {$shunt_bottom - 0.7}] 91.1 [expr {$shunt_bottom + 6.465}]
-draw metal1 90.8 [expr {$shunt_bottom - 0.7}] 98.7 [expr {$shunt_bottom - 0.3}]
 # xp1: sources to vdd, drain to rb, gates to range
 set p1 91.5
 foreach k {0 2} {
@@ -394,7 +367,7 @@ draw metal1 93.8 23.595 94.1 26.465
 draw via1 93.82 25.0 94.08 25.5
 draw metal2 93.77 24.95 100.1 25.55
 # rb and range up the right column, range in from its pin
-draw metal1 98.7 6.3 99.2 24.85
+draw metal1 98.7 6.3 99.2 29.45
 foreach y {6.4 24.13} {
     draw via1 98.8 $y 99.1 [expr {$y + 0.6}]
 }
@@ -405,8 +378,100 @@ foreach y {8.95 25.0} {
 draw metal1 99.6 19.2 101.9 20.8
 draw metal2 [expr {$width - 1.4}] 19.0 $width 21.0
 draw via1 100.9 19.3 101.8 20.7
-# well of the buffer pfets joined to the shunt pair's
+# well of the first inverter's pfet joined to the shunt pair's
 draw nwell [expr {$shunt_right}] [expr {$shunt_bottom - 0.265}] [expr {$p1 + 0.1}] [expr {$shunt_bottom + 6.925}]
+
+# slow final stage, under the vdd strap above the shunt pair: xru pulls rgate up from xp2 and xrd pulls it
+# down to xn2, beside xnd; rgate drops onto the shunt pair's upper gate bar, rb comes along a metal 2 line
+# above the shunt pair from the right column, and vss comes up the left edge on metal 2
+set gate_bar [expr {$shunt_bottom + 6.035}]
+set stage_y 31.0
+set ru_x 37.5
+set ru_length 24
+set ru_segments 5
+set rd_x 44.0
+set rd_length 18.5
+set rd_segments 6
+set nd_x 51.0
+set ng_x 55.0
+set pg_x 56.0
+set pg_y 57.0
+place xru sky130_fd_pr__res_high_po_0p35 $ru_x $stage_y l $ru_length nx $ru_segments
+place xrd sky130_fd_pr__res_high_po_0p35 $rd_x $stage_y l $rd_length nx $rd_segments
+place xnd sky130_fd_pr__nfet_01v8 $nd_x $stage_y w 0.42 l 1.5 nf 1 viagt 100
+place xn2 sky130_fd_pr__nfet_01v8 $ng_x $stage_y w 1 l $buffer_length nf 1 topc 0 botc 1 viagt 100
+place xp2 sky130_fd_pr__pfet_01v8 $pg_x $pg_y w 2 l $buffer_length nf 1 topc 0 botc 1 viagt 100
+select clear
+
+# each resistor's segments in series, heads joined alternately at the top and the bottom; the free heads are
+# the first's bottom and the last's bottom (even count) or top (odd count)
+proc series {left bottom length segments} {
+    set low [expr {$bottom + 0.595}]
+    set high [expr {$bottom + $length + 4.695}]
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set a [expr {$left + 0.74 + 0.83 * $i - 0.125}]
+        set b [expr {$left + 0.74 + 0.83 * ($i + 1) + 0.125}]
+        if {$i % 2 == 0} {
+            draw metal1 $a [expr {$high - 0.495}] $b $high
+        } else {
+            draw metal1 $a $low $b [expr {$low + 0.505}]
+        }
+    }
+}
+series $ru_x $stage_y $ru_length $ru_segments
+series $rd_x $stage_y $rd_length $rd_segments
+proc segment {left i} { return [expr {$left + 0.74 + 0.83 * $i}] }
+
+# rgate: both resistors' first bottom heads and xnd's drain and gate down onto the gate bar
+foreach x [list [segment $ru_x 0] [segment $rd_x 0]] {
+    draw metal1 [expr {$x - 0.125}] [expr {$gate_bar + 0.1}] [expr {$x + 0.125}] [expr {$stage_y + 0.9}]
+}
+draw metal1 [expr {$nd_x + 0.455}] [expr {$stage_y + 0.395}] [expr {$nd_x + 0.9}] [expr {$stage_y + 0.9}]
+draw metal1 [expr {$nd_x + 0.455}] [expr {$gate_bar + 0.1}] [expr {$nd_x + 0.9}] [expr {$stage_y + 0.5}]
+
+# rgn: xrd's last bottom head, xnd's source and xn2's drain on one metal 2 bar
+set x [segment $rd_x [expr {$rd_segments - 1}]]
+via [expr {$x - 0.13}] [expr {$stage_y + 1.4}] [expr {$x + 0.13}] [expr {$stage_y + 1.8}]
+via [expr {$nd_x + 2.23}] [expr {$stage_y + 0.85}] [expr {$nd_x + 2.49}] [expr {$stage_y + 1.14}]
+via [expr {$ng_x + 0.44}] [expr {$stage_y + 1.1}] [expr {$ng_x + 0.70}] [expr {$stage_y + 1.5}]
+draw metal2 [expr {$x - 0.18}] [expr {$stage_y + 0.75}] [expr {$ng_x + 0.75}] [expr {$stage_y + 1.85}]
+
+# vss: xn2's source up to its ring, both rings joined, then to a metal 2 line from the rail up the left edge
+draw metal1 [expr {$ng_x + 0.895}] [expr {$stage_y + 1.7}] [expr {$ng_x + 1.125}] [expr {$stage_y + 2.2}]
+draw metal1 [expr {$nd_x + 2.8}] [expr {$stage_y + 1.9}] [expr {$ng_x + 0.1}] [expr {$stage_y + 2.35}]
+set vss_x 57.5
+draw metal1 [expr {$ng_x + 0.025}] [expr {$stage_y + 2.145}] [expr {$vss_x + 0.45}] [expr {$stage_y + 2.6}]
+draw via1 [expr {$vss_x + 0.05}] [expr {$stage_y + 2.2}] [expr {$vss_x + 0.35}] [expr {$stage_y + 2.5}]
+set vss_y 48.6
+draw metal2 $vss_x [expr {$stage_y + 2.0}] [expr {$vss_x + 0.4}] [expr {$vss_y + 0.5}]
+draw metal2 2.0 $vss_y [expr {$vss_x + 0.4}] [expr {$vss_y + 0.5}]
+draw metal2 2.0 2.2 2.45 [expr {$vss_y + 0.5}]
+draw via1 2.05 2.3 2.4 4.7
+
+# rb: from the right column along a metal 2 line above the shunt pair to xn2's gate, and up to xp2's
+set rb_y 28.85
+set rb_x 60.3
+draw via1 98.8 [expr {$rb_y + 0.1}] 99.1 [expr {$rb_y + 0.4}]
+draw metal2 [expr {$ng_x + 0.6}] $rb_y 99.2 [expr {$rb_y + 0.5}]
+draw metal1 [expr {$ng_x + 0.645}] [expr {$rb_y + 0.05}] [expr {$ng_x + 0.935}] [expr {$stage_y + 0.5}]
+draw via1 [expr {$ng_x + 0.66}] [expr {$rb_y + 0.1}] [expr {$ng_x + 0.92}] [expr {$rb_y + 0.4}]
+draw metal2 $rb_x $rb_y [expr {$rb_x + 0.4}] [expr {$pg_y - 0.3}]
+draw metal2 [expr {$pg_x + 0.6}] [expr {$pg_y - 0.7}] [expr {$rb_x + 0.4}] [expr {$pg_y - 0.3}]
+draw metal1 [expr {$pg_x + 0.645}] [expr {$pg_y - 0.75}] [expr {$pg_x + 0.935}] [expr {$pg_y + 0.5}]
+draw via1 [expr {$pg_x + 0.66}] [expr {$pg_y - 0.65}] [expr {$pg_x + 0.92}] [expr {$pg_y - 0.35}]
+
+# rgp: xru's last top head to xp2's drain
+set x [segment $ru_x [expr {$ru_segments - 1}]]
+set top [expr {$stage_y + $ru_length + 4.695}]
+via [expr {$x - 0.13}] [expr {$top - 1.0}] [expr {$x + 0.13}] [expr {$top - 0.6}]
+via [expr {$pg_x + 0.44}] [expr {$pg_y + 1.6}] [expr {$pg_x + 0.70}] [expr {$pg_y + 2.0}]
+draw metal2 [expr {$x - 0.18}] [expr {$pg_y + 1.55}] [expr {$pg_x + 0.75}] [expr {$pg_y + 2.05}]
+# keep the metal 2 on xru's head
+draw metal2 [expr {$x - 0.18}] [expr {$top - 1.05}] [expr {$x + 0.18}] [expr {$pg_y + 2.05}]
+
+# vdd: xp2's source up to its ring, the ring up to the rail
+draw metal1 [expr {$pg_x + 0.895}] [expr {$pg_y + 2.8}] [expr {$pg_x + 1.125}] [expr {$pg_y + 3.25}]
+draw metal1 [expr {$pg_x + 0.025}] [expr {$pg_y + 3.195}] [expr {$pg_x + 1.555}] [expr {$height - $rail + 0.1}]
 
 # ports in schematic order
 ports [list \
