@@ -30,14 +30,20 @@ xmp sh rgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=73.23 as=73.
 
 * range buffer
 * the switches step stage 2's current by about 0.36 mA at tt (the degeneration's dc drop), so their gates are
-* slowed: the degeneration switch turns over between 0.6 and 1.0 V on rgate, and each edge takes about 60 ns to
-* cross that window, so tank 2 sees L di/dt of a few mV instead of an 80 MHz kick
+* slowed: the degeneration switch turns over between about 0.6 and 1.0 V on rgate, and each edge crosses that
+* window in some 50 ns, so tank 2 sees L di/dt of a few mV instead of an 80 MHz kick. The window must still
+* close early: the same current step moves tank 2's dc level through the board inductor's resistance, and the
+* filter's input coupling brings that back over about 0.7 us, so out is within 1 mV only some 0.9 us after a
+* step. xcs steps rgate to the window's edge at once, and the resistors take it through the window.
 xn1 rb range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 xp1 rb range vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ minimum inverter
 xn2 rgn rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls rgate down through xrd; its 0.5 kohm is small against xrd
 xp2 rgp rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls rgate up through xru; its 1 kohm is small against xru
-xru rgp rgate vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 110 kohm on 1.4 pF of gates, 150 ns: the rise crosses the window early, 60 to 125 ns at tt
-xrd rgn rgate vss sky130_fd_pr__res_high_po w=0.35 l=111 $ 100 kohm: the fall crosses the window late, so xnd speeds its start
-xnd rgate rgate rgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falling edge only: takes rgate quickly towards a threshold, weak against xrd inside the window; 35 to 100 ns at tt
+xru rgp rgate vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 73 kohm on 1.4 pF of gates and xcs: the window from 20 to 60 ns at ss_hot, over 45 ns at ff_cold
+xrd rgn rgate vss sky130_fd_pr__res_high_po w=0.35 l=73 $ 67 kohm: the fall crosses the window nearer vss, where it slows, so a little stronger than xru
+xnd rgate rgate rgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falling edge only: takes rgate quickly towards a threshold, weak against xrd inside the window
+xn3 rf rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rf in phase with range, fast, drives xcs
+xp3 rf rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rf in phase with range, fast, drives xcs
+xcs rf rgate sky130_fd_pr__cap_mim_m3_1 w=16 l=12 $ top plate rf, bottom plate rgate; 0.4 pF against 1.4 pF of gates: a step of about 0.28 vdd, under the window at 1.98 V, and above it from the top
 
 .ends okt_gain

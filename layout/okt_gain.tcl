@@ -382,26 +382,37 @@ draw via1 100.9 19.3 101.8 20.7
 draw nwell [expr {$shunt_right}] [expr {$shunt_bottom - 0.265}] [expr {$p1 + 0.1}] [expr {$shunt_bottom + 6.925}]
 
 # slow final stage, under the vdd strap above the shunt pair: xru pulls rgate up from xp2 and xrd pulls it
-# down to xn2, beside xnd; rgate drops onto the shunt pair's upper gate bar, rb comes along a metal 2 line
-# above the shunt pair from the right column, and vss comes up the left edge on metal 2
+# down to xn2, beside xnd; xn3 and xp3 drive xcs, which sits above the coupling capacitor. rgate drops onto
+# the shunt pair's upper gate bar, rb comes along a metal 2 line above the shunt pair from the right column,
+# and vss comes up the left edge on metal 2
 set gate_bar [expr {$shunt_bottom + 6.035}]
 set stage_y 31.0
 set ru_x 37.5
-set ru_length 24
+set ru_length 16
 set ru_segments 5
 set rd_x 44.0
-set rd_length 18.5
-set rd_segments 6
+set rd_length 18.25
+set rd_segments 4
 set nd_x 51.0
 set ng_x 55.0
+set nf_x 58.5
 set pg_x 56.0
+set pf_x 58.5
 set pg_y 57.0
+set cs_x 16.3
+set cs_y 49.8
 place xru sky130_fd_pr__res_high_po_0p35 $ru_x $stage_y l $ru_length nx $ru_segments
 place xrd sky130_fd_pr__res_high_po_0p35 $rd_x $stage_y l $rd_length nx $rd_segments
 place xnd sky130_fd_pr__nfet_01v8 $nd_x $stage_y w 0.42 l 1.5 nf 1 viagt 100
 place xn2 sky130_fd_pr__nfet_01v8 $ng_x $stage_y w 1 l $buffer_length nf 1 topc 0 botc 1 viagt 100
+place xn3 sky130_fd_pr__nfet_01v8 $nf_x $stage_y w 1 l $buffer_length nf 1 topc 0 botc 1 viagt 100
 place xp2 sky130_fd_pr__pfet_01v8 $pg_x $pg_y w 2 l $buffer_length nf 1 topc 0 botc 1 viagt 100
+place xp3 sky130_fd_pr__pfet_01v8 $pf_x $pg_y w 2 l $buffer_length nf 1 topc 0 botc 1 viagt 100
+# the step capacitor: bottom plate rgate at its right-hand contact column, top plate rf
+place xcs sky130_fd_pr__cap_mim_m3_1 $cs_x $cs_y w 16 l 12
 select clear
+# xp2's and xp3's wells as one
+draw nwell [expr {$pg_x - 0.265}] [expr {$pg_y - 0.265}] [expr {$pf_x + 1.845}] [expr {$pg_y + 3.575}]
 
 # each resistor's segments in series, heads joined alternately at the top and the bottom; the free heads are
 # the first's bottom and the last's bottom (even count) or top (odd count)
@@ -422,12 +433,18 @@ series $ru_x $stage_y $ru_length $ru_segments
 series $rd_x $stage_y $rd_length $rd_segments
 proc segment {left i} { return [expr {$left + 0.74 + 0.83 * $i}] }
 
-# rgate: both resistors' first bottom heads and xnd's drain and gate down onto the gate bar
+# rgate: both resistors' first bottom heads and xnd's drain and gate down onto the gate bar, and a metal 1
+# line up the left of xru to the capacitor's contact column
 foreach x [list [segment $ru_x 0] [segment $rd_x 0]] {
     draw metal1 [expr {$x - 0.125}] [expr {$gate_bar + 0.1}] [expr {$x + 0.125}] [expr {$stage_y + 0.9}]
 }
 draw metal1 [expr {$nd_x + 0.455}] [expr {$stage_y + 0.395}] [expr {$nd_x + 0.9}] [expr {$stage_y + 0.9}]
 draw metal1 [expr {$nd_x + 0.455}] [expr {$gate_bar + 0.1}] [expr {$nd_x + 0.9}] [expr {$stage_y + 0.5}]
+draw metal1 36.2 [expr {$gate_bar + 0.1}] 36.6 55.8
+draw via1 36.25 55.25 36.55 55.75
+draw metal2 34.7 55.15 36.6 55.85
+stack 1 3 34.85 55.25 35.2 55.75
+draw metal4 [expr {$cs_x + 17.3}] 55.15 35.3 55.85
 
 # rgn: xrd's last bottom head, xnd's source and xn2's drain on one metal 2 bar
 set x [segment $rd_x [expr {$rd_segments - 1}]]
@@ -436,42 +453,61 @@ via [expr {$nd_x + 2.23}] [expr {$stage_y + 0.85}] [expr {$nd_x + 2.49}] [expr {
 via [expr {$ng_x + 0.44}] [expr {$stage_y + 1.1}] [expr {$ng_x + 0.70}] [expr {$stage_y + 1.5}]
 draw metal2 [expr {$x - 0.18}] [expr {$stage_y + 0.75}] [expr {$ng_x + 0.75}] [expr {$stage_y + 1.85}]
 
-# vss: xn2's source up to its ring, both rings joined, then to a metal 2 line from the rail up the left edge
-draw metal1 [expr {$ng_x + 0.895}] [expr {$stage_y + 1.7}] [expr {$ng_x + 1.125}] [expr {$stage_y + 2.2}]
+# vss: xn2's and xn3's sources up to their rings, the rings joined, then to a metal 2 line from the rail up
+# the left edge
+foreach x [list $ng_x $nf_x] {
+    draw metal1 [expr {$x + 0.895}] [expr {$stage_y + 1.7}] [expr {$x + 1.125}] [expr {$stage_y + 2.2}]
+}
 draw metal1 [expr {$nd_x + 2.8}] [expr {$stage_y + 1.9}] [expr {$ng_x + 0.1}] [expr {$stage_y + 2.35}]
 set vss_x 57.5
-draw metal1 [expr {$ng_x + 0.025}] [expr {$stage_y + 2.145}] [expr {$vss_x + 0.45}] [expr {$stage_y + 2.6}]
+draw metal1 [expr {$ng_x + 0.025}] [expr {$stage_y + 2.145}] [expr {$nf_x + 0.1}] [expr {$stage_y + 2.6}]
 draw via1 [expr {$vss_x + 0.05}] [expr {$stage_y + 2.2}] [expr {$vss_x + 0.35}] [expr {$stage_y + 2.5}]
-set vss_y 48.6
+set vss_y 47.5
 draw metal2 $vss_x [expr {$stage_y + 2.0}] [expr {$vss_x + 0.4}] [expr {$vss_y + 0.5}]
 draw metal2 2.0 $vss_y [expr {$vss_x + 0.4}] [expr {$vss_y + 0.5}]
 draw metal2 2.0 2.2 2.45 [expr {$vss_y + 0.5}]
 draw via1 2.05 2.3 2.4 4.7
 
-# rb: from the right column along a metal 2 line above the shunt pair to xn2's gate, and up to xp2's
+# rb: from the right column along a metal 2 line above the shunt pair to xn2's and xn3's gates, and up to a
+# metal 1 bar under xp2's and xp3's gates
 set rb_y 28.85
 set rb_x 60.3
 draw via1 98.8 [expr {$rb_y + 0.1}] 99.1 [expr {$rb_y + 0.4}]
 draw metal2 [expr {$ng_x + 0.6}] $rb_y 99.2 [expr {$rb_y + 0.5}]
-draw metal1 [expr {$ng_x + 0.645}] [expr {$rb_y + 0.05}] [expr {$ng_x + 0.935}] [expr {$stage_y + 0.5}]
-draw via1 [expr {$ng_x + 0.66}] [expr {$rb_y + 0.1}] [expr {$ng_x + 0.92}] [expr {$rb_y + 0.4}]
-draw metal2 $rb_x $rb_y [expr {$rb_x + 0.4}] [expr {$pg_y - 0.3}]
-draw metal2 [expr {$pg_x + 0.6}] [expr {$pg_y - 0.7}] [expr {$rb_x + 0.4}] [expr {$pg_y - 0.3}]
-draw metal1 [expr {$pg_x + 0.645}] [expr {$pg_y - 0.75}] [expr {$pg_x + 0.935}] [expr {$pg_y + 0.5}]
-draw via1 [expr {$pg_x + 0.66}] [expr {$pg_y - 0.65}] [expr {$pg_x + 0.92}] [expr {$pg_y - 0.35}]
+foreach x [list $ng_x $nf_x] {
+    draw metal1 [expr {$x + 0.645}] [expr {$rb_y + 0.05}] [expr {$x + 0.935}] [expr {$stage_y + 0.5}]
+    draw via1 [expr {$x + 0.66}] [expr {$rb_y + 0.1}] [expr {$x + 0.92}] [expr {$rb_y + 0.4}]
+}
+draw metal2 $rb_x $rb_y [expr {$rb_x + 0.4}] [expr {$pg_y + 0.3}]
+foreach x [list $pg_x $pf_x] {
+    draw metal1 [expr {$x + 0.645}] [expr {$pg_y - 0.05}] [expr {$x + 0.935}] [expr {$pg_y + 0.5}]
+}
+draw metal1 [expr {$pg_x + 0.645}] [expr {$pg_y - 0.05}] [expr {$rb_x + 0.4}] [expr {$pg_y + 0.3}]
+draw via1 [expr {$rb_x + 0.05}] [expr {$pg_y - 0.02}] [expr {$rb_x + 0.35}] [expr {$pg_y + 0.28}]
 
 # rgp: xru's last top head to xp2's drain
 set x [segment $ru_x [expr {$ru_segments - 1}]]
 set top [expr {$stage_y + $ru_length + 4.695}]
-via [expr {$x - 0.13}] [expr {$top - 1.0}] [expr {$x + 0.13}] [expr {$top - 0.6}]
+via [expr {$x - 0.13}] [expr {$top - 0.9}] [expr {$x + 0.13}] [expr {$top - 0.5}]
 via [expr {$pg_x + 0.44}] [expr {$pg_y + 1.6}] [expr {$pg_x + 0.70}] [expr {$pg_y + 2.0}]
+draw metal2 [expr {$x - 0.18}] [expr {$top - 0.95}] [expr {$x + 0.18}] [expr {$pg_y + 2.05}]
 draw metal2 [expr {$x - 0.18}] [expr {$pg_y + 1.55}] [expr {$pg_x + 0.75}] [expr {$pg_y + 2.05}]
-# keep the metal 2 on xru's head
-draw metal2 [expr {$x - 0.18}] [expr {$top - 1.05}] [expr {$x + 0.18}] [expr {$pg_y + 2.05}]
 
-# vdd: xp2's source up to its ring, the ring up to the rail
-draw metal1 [expr {$pg_x + 0.895}] [expr {$pg_y + 2.8}] [expr {$pg_x + 1.125}] [expr {$pg_y + 3.25}]
-draw metal1 [expr {$pg_x + 0.025}] [expr {$pg_y + 3.195}] [expr {$pg_x + 1.555}] [expr {$height - $rail + 0.1}]
+# rf: xn3's and xp3's drains on a metal 2 line, left above the resistors and up onto xcs's top plate
+set rf_x 59.0
+via [expr {$nf_x + 0.44}] [expr {$stage_y + 1.1}] [expr {$nf_x + 0.70}] [expr {$stage_y + 1.5}]
+via [expr {$pf_x + 0.44}] [expr {$pg_y + 1.2}] [expr {$pf_x + 0.70}] [expr {$pg_y + 1.6}]
+draw metal2 $rf_x [expr {$stage_y + 1.05}] [expr {$rf_x + 0.4}] [expr {$pg_y + 1.65}]
+draw metal2 34.7 48.7 [expr {$rf_x + 0.4}] 49.4
+stack 1 3 34.85 48.8 35.2 49.3
+draw metal4 19.5 48.7 35.3 49.4
+draw metal4 19.5 48.7 20.5 [expr {$cs_y + 0.8}]
+
+# vdd: xp2's and xp3's sources up to their rings, the rings up to the rail
+foreach x [list $pg_x $pf_x] {
+    draw metal1 [expr {$x + 0.895}] [expr {$pg_y + 2.8}] [expr {$x + 1.125}] [expr {$pg_y + 3.25}]
+    draw metal1 [expr {$x + 0.025}] [expr {$pg_y + 3.195}] [expr {$x + 1.555}] [expr {$height - $rail + 0.1}]
+}
 
 # ports in schematic order
 ports [list \
