@@ -39,7 +39,7 @@ xn1 rb range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xp1 rb range vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ minimum inverter
 xn2 rgn rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls rgate down through xrd; its 0.5 kohm is small against xrd
 xp2 rgp rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls rgate up through xru; its 1 kohm is small against xru
-xru rgp rgate vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 73 kohm on 1.4 pF of gates and xcs: the window from 20 to 60 ns at ss_hot, over 45 ns at ff_cold
+xru rgp rgate vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 73 kohm with about 1.8 pF on rgate: out within 1 mV by 0.96 us at ss_hot, and 8.3 mV of glitch at ff_cold (range_toggle, extracted)
 xrd rgn rgate vss sky130_fd_pr__res_high_po w=0.35 l=73 $ 67 kohm: the fall crosses the window nearer vss, where it slows, so a little stronger than xru
 xnd rgate rgate rgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falling edge only: takes rgate quickly towards a threshold, weak against xrd inside the window
 xn3 rf rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rf in phase with range, fast, drives xcs
