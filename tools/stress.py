@@ -32,6 +32,10 @@ ACROSS_RAILS = {
     ("okt_gain", "xp1"): PAIRS,
     ("okt_gain", "xn2"): PAIRS,
     ("okt_gain", "xp2"): PAIRS,
+    # the in-phase inverter that drives the gates' step capacitor, and the falling edge's diode on rgate
+    ("okt_gain", "xn3"): PAIRS,
+    ("okt_gain", "xp3"): PAIRS,
+    ("okt_gain", "xnd"): PAIRS,
     # range switches: gates driven rail to rail; their channels (ds) are the signal path's
     ("okt_gain", "xmd"): ("gs", "gd"),
     ("okt_gain", "xmp"): ("gs", "gd"),
