@@ -508,3 +508,30 @@ so the channel was still moving 14 us after the edge, and the bench printed an e
 is no catch. A channel still moving in the final windows, or outside its bands there, has not woken within
 the run: the bench now prints the run's 14 us from the edge as the wake, a lower bound that fails the row.
 A dead bias or a wrong operating point still voids the run.
+
+## Range glitch
+
+**The range pin's edge put 26 to 64 mV at out (range_toggle, five corners, extracted).** The final
+inverter switched the two 500 um switches' 1.5 pF of gates in nanoseconds, and their gate charge and stage
+2's current step kicked tank 2 at 80 MHz. The level step between the ranges is only -0.03 mV at tt, so the
+whole figure was the transient. Attempts, each a glitch and settle figure (schematic core unless marked):
+1. One series resistor of 67 kohm (about 85 ns): 8.2 mV and 0.86 us at tt, but 12.2 mV at ff_hot and
+   ff_cold; the rise was too fast at the fast corners.
+2. Separate pull-up and pull-down resistors of 130 and 57 kohm: 9.4 mV and 0.966 us at ff_hot, 11.0 mV at
+   ff_cold.
+3. 120 and 85 kohm: 8.5 mV at ff_cold, but 0.985 us of settle at ff_hot.
+4. 120 and 110 kohm with a diode that helps the falling edge: 8.0 mV and 0.956 us at ff_hot; drawn and
+   extracted, ss_hot settled in 1.029 us, which fails.
+The cause of the thin settle: the degeneration switch steps stage 2's dc current by about 0.36 mA at tt
+(0.55 mA at ff_hot); the board inductor's resistance turns it into 4 to 6 mV on tank 2, which the filter's
+input coupling brings back over 0.6 to 0.8 us, so even an instant switch leaves out within 1 mV only
+after 0.89 us at ff_hot and 0.90 us at ss_hot. The fix: a 0.4 pF capacitor from a fast in-phase inverter
+steps rgate at once to the edge of the switch's window, and 73 and 67 kohm with the falling edge's diode
+take it through the window in some 50 ns. Extracted, every corner: glitch 3.9 to 8.3 mV (ff_cold),
+settle 0.60 to 0.96 us (ss_hot). Gain moved 0.015 dB at tt (ac bench). The margin on settle is about 4%
+at ss_hot and ff_hot; removing the dc step itself (a switched sink that keeps stage 2's current, or a
+shorter coupling in the filter) would widen it and is not built.
+
+**The new range buffer did not fit the old drawing (layout/okt_gain.tcl).** The routes from the lower
+right were blocked and the first capacitor place broke wide metal3's 0.4 um spacing; the final stage moved
+under the vdd strap and the capacitor 0.2 um left, with the cell's size kept.
