@@ -296,14 +296,55 @@ cut via1 m1 m2 [expr {$rg_urx - 1.0}] [expr {$gate_low + 0.2}] [expr {$rg_urx - 
 # the source track taller from the pin to the row, under the g track
 rect m2 0 $source_low [expr {$tap_column + 3.1}] [expr {$g_track_low - 0.5}]
 
-# switch gate to chg, whose riser runs up beside the ring's left tap
+# chg's riser up beside the ring's left tap, on over the ring to the hold capacitor and the gate resistor
 set g [gates $box(switch) $switch_fingers]
 set strap_low [expr {$sw_lly + 5.29}]
-rect m1 1.6 $strap_low [lindex $g 1] [expr {$strap_low + 0.7}]
-rect m1 1.6 6.3 2.1 [expr {$strap_low + 0.7}]
+rect m1 1.6 6.3 2.1 [expr {$strap_low + 1.6}]
 rect m1 1.6 6.3 4.7 7.6
 cut via1 m1 m2 2.9 6.45 4.5 7.45
 rect m2 2.6 0 4.8 7.6
+cut via1 m1 m2 1.72 [expr {$strap_low + 0.9}] 1.98 [expr {$strap_low + 1.5}]
+
+# switch gate strap, out over the ring to the resistor's lower end
+rect m1 [lindex $g 0] $strap_low [lindex $g 1] [expr {$strap_low + 0.7}]
+set gate_riser [expr {[lindex $g 1] - 1.2}]
+cut via1 m1 m2 [expr {$gate_riser + 0.2}] [expr {$strap_low + 0.2}] [expr {$gate_riser + 0.8}] [expr {$strap_low + 0.5}]
+
+# hold capacitor above the ring: the channel on chg, the gate strap on vdd
+set hold_finger 10.0
+set hold_fingers 4
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 hold w $hold_finger l 4 nf $hold_fingers guard 0 topc 1 botc 0
+set box(hold) [place hold 3.4 [expr {$ring_top + 1.5}]]
+set hold_strips [strips $box(hold) $hold_fingers 0]
+set hold_lly [lindex $box(hold) 1]
+set hold_mid [expr {$hold_lly + 0.44 + $hold_finger / 2.0}]
+strap $hold_strips d [expr {$hold_mid - 1.0}] [expr {$hold_mid + 1.0}]
+strap $hold_strips s [expr {$hold_mid - 1.0}] [expr {$hold_mid + 1.0}]
+rect m2 1.6 [expr {$hold_mid - 1.1}] [expr {[lindex $box(hold) 2] - 0.1}] [expr {$hold_mid + 1.1}]
+set hold_gates [gates $box(hold) $hold_fingers]
+set hold_strap [expr {$hold_lly + $hold_finger + 0.29}]
+rect m1 [lindex $hold_gates 0] $hold_strap [lindex $hold_gates 1] [expr {$hold_strap + 0.7}]
+set vdd_riser [expr {[lindex $hold_gates 1] - 1.0}]
+cut via1 m1 m2 [expr {$vdd_riser + 0.2}] [expr {$hold_strap + 0.2}] [expr {$vdd_riser + 0.8}] [expr {$hold_strap + 0.5}]
+rect m2 $vdd_riser [expr {$hold_strap + 0.1}] [expr {$vdd_riser + 1.0}] [expr {$height - 0.3}]
+cut via1 m1 m2 [expr {$vdd_riser + 0.15}] [expr {$height - $rail + 0.3}] [expr {$vdd_riser + 0.85}] [expr {$height - 0.6}]
+
+# gate resistor standing right of the hold capacitor: lower end to the switch gate, upper end to chg
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gate_feed l 48 guard 0
+set box(gate_feed) [place gate_feed 24.0 [expr {$ring_top + 1.5}]]
+set feed_x [expr {([lindex $box(gate_feed) 0] + [lindex $box(gate_feed) 2]) / 2.0}]
+set feed_low [lindex $box(gate_feed) 1]
+set feed_high [lindex $box(gate_feed) 3]
+rect m2 $gate_riser [expr {$strap_low + 0.1}] [expr {$gate_riser + 1.0}] [expr {$ring_top - 0.6}]
+rect m2 $gate_riser [expr {$ring_top - 1.5}] [expr {$feed_x + 0.5}] [expr {$ring_top - 0.6}]
+rect m2 [expr {$feed_x - 0.5}] [expr {$ring_top - 1.5}] [expr {$feed_x + 0.5}] [expr {$feed_low + 2.0}]
+rect m1 [expr {$feed_x - 0.4}] [expr {$feed_low + 0.1}] [expr {$feed_x + 0.4}] [expr {$feed_low + 2.0}]
+cut via1 m1 m2 [expr {$feed_x - 0.25}] [expr {$feed_low + 0.4}] [expr {$feed_x + 0.25}] [expr {$feed_low + 1.7}]
+rect m1 1.6 [expr {$feed_high - 2.0}] [expr {$feed_x + 0.4}] [expr {$feed_high - 0.1}]
+cut via1 m1 m2 1.75 [expr {$feed_high - 1.7}] 2.45 [expr {$feed_high - 0.4}]
+rect m2 1.6 [expr {$strap_low + 0.8}] 2.6 [expr {$feed_high - 0.1}]
 
 # rails
 rect m1 0 0 $width $rail

@@ -90,6 +90,8 @@ ACROSS_RAILS = {
     ("okt_leg", "xsb"): ("gs", "gd"),
     # the fast-charge switch and the receivers' standby pull-down: gates driven rail to rail
     ("okt_lna", "xmsw"): ("gs", "gd"),
+    # chg's hold capacitor: gate on vdd, channel on chg, so that it holds the supply while chg is low
+    ("okt_lna", "xch"): ("gs", "gd"),
     ("okt_rcv", "xsl"): ("gs", "gd"),
     # the buffer's standby pull-downs: gates driven rail to rail
     ("okt_buf", "xsi"): ("gs", "gd"),
