@@ -3,6 +3,7 @@
 .include okt_chan.spice
 .include okt_pad.spice
 .include okt_pad_tank.spice
+.include okt_pad_source.spice
 .include okt_pad_range.spice
 
 * One channel: the reference, one channel's legs and the channel's tile, with the pads.
@@ -15,9 +16,9 @@ xchain in s t1 t2 vbs skout skout out range en vdd vss okatank_open
 * and the filter's bias line vbs, so that a bench can move the filter's input level
 .subckt okatank_open in s t1 t2 vbs skout fb out range en vdd vss
 
-* pads; the tank pads carry a clamp to a diode under vdd; en takes the range pin's protected input cell, whose weak pull-up makes an open pin active
+* pads; the tank pads carry a clamp to a diode under vdd, the source pad a clamp that holds Ls's kick near a threshold under ground; en takes the range pin's protected input cell, whose weak pull-up makes an open pin active
 xpin in gi vdd vss okt_pad
-xps s si vdd vss okt_pad
+xps s si vdd vss okt_pad_source
 xpt1 t1 t1i vdd vss okt_pad_tank
 xpt2 t2 t2i vdd vss okt_pad_tank
 xprange range rangei vdd vss okt_pad_range
