@@ -23,11 +23,12 @@ xcgs12 g s sky130_fd_pr__cap_mim_m3_1 w=30 l=26.4 $ trimmed for the wider m1
 xrg vb g vss sky130_fd_pr__res_high_po w=0.35 l=9.6 $ 10k: 10 us with the 1n dc block, so a slow supply ramp leaves m1 settled; 0.05 dB of nf
 xmsw vb swgate g vss sky130_fd_pr__nfet_01v8_lvt w=120 nf=24 l=0.35 ad=18.12 as=18.12 pd=132.2 ps=132.2 $ low vt so that the body can stay on vss at ss 1.62 V -40 C; 120 um, 10 to 26 ohm while the block charges, so that the vb1 diodes set the wake's final approach
 
-* the switch's gate through a resistor, so that above a few MHz it follows g through the overlap and the
-* burst at the port neither lifts g past the gate by more than the supply nor kicks chg; the hold capacitor
-* keeps the charge that still crosses the resistor off the reference's nand
-xrsw chg swgate vss sky130_fd_pr__res_high_po w=0.35 l=48 $ 50k: 4 ns with the gate's 80 fF of overlap and depletion, 20 ns on the gate's 0.4 pF when chg rises or falls
-xch chg vdd chg vss sky130_fd_pr__nfet_01v8 w=40 nf=4 l=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ hold, channel on chg and gate on vdd so that it is inverted while chg is low: 1.3p holds 6 uA through xrsw to under 10 mV at 80 MHz
+* switch gate feed and chg hold
+* a +4 dBm burst swings g from -0.6 to 1.9 V, and through the switch's overlap it kicked chg to -0.21 V, past
+* the supply across the nand's pfets; fed through xrsw the gate follows g at 80 MHz instead, and the little
+* charge that still crosses xrsw lands on xch (burst bench, extracted core: chg within 10 mV at tt and ff_cold)
+xrsw chg swgate vss sky130_fd_pr__res_high_po w=0.35 l=48 $ 45k: 4 ns on the gate's overlap and depletion, 20 ns on its 0.4 pF as chg switches
+xch chg vdd chg vss sky130_fd_pr__nfet_01v8 w=40 nf=4 l=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ 1.3 pF, gate on vdd so that it is inverted while chg is low: 6 uA through xrsw under 10 mV at 80 MHz
 
 * tank 1
 xr1a t1 r1m vss sky130_fd_pr__res_high_po w=5.73 l=3 $ two 245 ohm units: stage 1 gain keeps later noise small
