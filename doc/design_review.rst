@@ -327,9 +327,9 @@ their layouts and the pads schematic, unless a case says otherwise.
 Review of the drawn channel
 ---------------------------
 
-Held on the landing that drew the filter and the buffer and added the corrected netlists. Cases 26, 28
-and 29 are mended. Case 25 is built in part (the tank clamp and the burst rows) and case 27 has its row but
-no fix yet; the rows that stay unmet stand in signoff/pending with their figures.
+Held on the landing that drew the filter and the buffer and added the corrected netlists. Cases 26, 27,
+28 and 29 are mended. Case 25 is mended in part: its rail row is met, and its stress row stays unmet at
+ss_cold and the fast corners in signoff/pending with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -357,17 +357,26 @@ no fix yet; the rows that stay unmet stand in signoff/pending with their figures
        2.76 V.
      - serious
      - Each tank pad carries a clamp diode from vdd (okt_pad_tank), the partner of its diode to vdd, so a
-       tank swings no further than a diode either side of vdd. With it every transistor stays at or under
-       1.80 V at tt under a +4 dBm burst (burst bench, extracted), but at ff_cold M1's drain-source still
-       reaches 2.06 V, and the burst swings chg through the fast-charge switch's overlap, 0.21 V over the
-       supply at the charge nand at tt. One attempt is recorded; both rows stay in signoff/pending.
+       tank swings no further than a diode either side of vdd: every transistor then stays at or under
+       1.80 V at tt (burst bench, extracted), but Ls's kick at the burst's end took M1's source to -0.91 V,
+       2.06 V across M1 at ff_cold. The source pad (okt_pad_source) now carries a gate-grounded low-Vt
+       clamp to vss, which holds it near -0.66 V and M1 under 1.95 V. The burst also kicked chg through the
+       fast-charge switch's overlap, 0.21 V past the supply at the charge nand; the switch's gate is now fed
+       through 45 kohm so that it follows g, with a 1.3 pF MOS hold capacitor on chg, and burst_rail is met
+       (0.015 to 0.033 V over the corners). Still unmet after two attempts: the filter's and the buffer's
+       followers see their drain-source across the whole 1.98 V supply at ff_hot and ff_cold while out or
+       the filter clips, and M4 reaches 1.96 V at ss_cold; burst_stress stands in signoff/pending.
      - burst_stress and burst_rail in okatank.toml at every corner (bench/burst.spice, tools/burst.py,
        tools/stress.py); the planted fault tank_clamp_removed
    * - 27
      - The range pin's edge put a glitch at out: +32 / -42 mV at tt, over 1 mV for 0.78 us.
      - moderate
-     - Not mended yet: the toggle bench reproduces it (42.3 mV at tt, settled within 1 mV in 0.79 us, extracted).
-       Slowing the switch gates' edges in okt_gain is the planned fix; the row stands in signoff/pending.
+     - The range buffer's final stage drives the switch gates through 73 and 67 kohm, with a diode that
+       helps the falling edge, and a 0.4 pF capacitor from a fast in-phase inverter steps the gates at once
+       to the edge of the switch's window, which the resistors then cross in some 50 ns (okt_gain). The
+       glitch fell from 26 to 64 mV to 3.9 to 8.3 mV over the corners, settled within 1 mV in 0.60 to
+       0.96 us (range_toggle, extracted); the settle's margin is about 4% at ss_hot and ff_hot, set by stage
+       2's dc current step through the board inductor's resistance and the filter's input coupling.
      - range_glitch and range_settle in okatank.toml at every corner (bench/range_toggle.spice)
    * - 28
      - M4 was missing from the operating-point row, and the row ran the high range only.
@@ -433,6 +442,9 @@ benches on the channel with its reference, legs and core extracted, unless a cas
      - A wake row could pass by a short standby, with the dc block still charged.
      - serious
      - The wake bench starts from the standby operating point (en low in the operating point, the dc
-       block empty, checked), with a 2 us standby case beside it.
-     - wake in okatank.toml, hold 0 and 2 us
+       block empty, checked), with a 2 us standby case beside it that starts from the running operating
+       point (checked settled before en falls). A channel not settled within the run reads the run's
+       14 us, so that a missing wake pulse fails the row instead of voiding the run.
+     - wake (hold 0) and wake_short (hold 2 us) in okatank.toml; the planted fault
+       wake_timer_cleared_by_bad
 
