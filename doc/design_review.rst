@@ -328,8 +328,8 @@ Review of the drawn channel
 ---------------------------
 
 Held on the landing that drew the filter and the buffer and added the corrected netlists. Cases 26, 27,
-28 and 29 are mended. Case 25 is mended in part: its rail row is met, and its stress row stays unmet at
-ss_cold and the fast corners in signoff/pending with its figures.
+28 and 29 are mended. Case 25 is mended in part: its stress and rail rows stay unmet at some corners, in
+signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -362,10 +362,12 @@ ss_cold and the fast corners in signoff/pending with its figures.
        2.06 V across M1 at ff_cold. The source pad (okt_pad_source) now carries a gate-grounded low-Vt
        clamp to vss, which holds it near -0.66 V and M1 under 1.95 V. The burst also kicked chg through the
        fast-charge switch's overlap, 0.21 V past the supply at the charge nand; the switch's gate is now fed
-       through 45 kohm so that it follows g, with a 1.3 pF MOS hold capacitor on chg, and burst_rail is met
-       (0.015 to 0.033 V over the corners). Still unmet after two attempts: the filter's and the buffer's
-       followers see their drain-source across the whole 1.98 V supply at ff_hot and ff_cold while out or
-       the filter clips, and M4 reaches 1.96 V at ss_cold; burst_stress stands in signoff/pending.
+       through 45 kohm so that it follows g, with a 1.3 pF MOS hold capacitor on chg. Still unmet (CI run,
+       extracted): burst_stress at ss_cold (M4, 1.956 V) and at the fast corners, where the filter's
+       follower and the buffer are driven to the rails and see the whole 1.98 V supply (1.981 V at
+       ff_cold), after three attempts; burst_rail at every corner (0.051 to 0.068 V), where the range
+       gates' new 73 kohm feed (case 27) lets the burst lift the degeneration switch's gate past the
+       supply, after two. Both stand in signoff/pending.
      - burst_stress and burst_rail in okatank.toml at every corner (bench/burst.spice, tools/burst.py,
        tools/stress.py); the planted fault tank_clamp_removed
    * - 27
@@ -374,8 +376,8 @@ ss_cold and the fast corners in signoff/pending with its figures.
      - The range buffer's final stage drives the switch gates through 73 and 67 kohm, with a diode that
        helps the falling edge, and a 0.4 pF capacitor from a fast in-phase inverter steps the gates at once
        to the edge of the switch's window, which the resistors then cross in some 50 ns (okt_gain). The
-       glitch fell from 26 to 64 mV to 3.9 to 8.3 mV over the corners, settled within 1 mV in 0.60 to
-       0.96 us (range_toggle, extracted); the settle's margin is about 4% at ss_hot and ff_hot, set by stage
+       glitch fell from 26 to 64 mV to 4.0 to 8.3 mV over the corners, settled within 1 mV in 0.60 to
+       0.97 us (range_toggle, extracted, CI run); the settle's margin is about 4% at ss_hot and ff_hot, set by stage
        2's dc current step through the board inductor's resistance and the filter's input coupling.
      - range_glitch and range_settle in okatank.toml at every corner (bench/range_toggle.spice)
    * - 28

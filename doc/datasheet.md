@@ -31,14 +31,15 @@ Transactions on Ultrasonics, Ferroelectrics and Frequency Control, 2011), sectio
 okt_ref (the reference), okt_leg (one channel's legs and its wake boost), okt_core (input stage okt_lna,
 second stage okt_gain with the range switch, bias receivers okt_rcv), the filter okt_sk and the buffer
 okt_buf are drawn and extracted. The pads okt_pad, okt_pad_tank (the tank pads, with a clamp diode from
-vdd) and okt_pad_range (range and en) are schematic.
+vdd), okt_pad_source (M1's source, with a gate-grounded low-Vt clamp to vss) and okt_pad_range (range and
+en) are schematic.
 
 ## Pins
 
 | pin | direction | connects to | notes |
 |---|---|---|---|
 | in | input | gate inductor Lg, then the 1 nF DC block and the 50 ohm port | M1's gate through its pad; biased on chip through 10 kohm |
-| s | analog | source inductor Ls to ground | M1's source through its pad |
+| s | analog | source inductor Ls to ground | M1's source through its pad, which clamps it near -0.66 V when Ls kicks below ground at a burst's end |
 | t1 | analog | tank inductor L1 to vdd | M2's drain, tank 1; the pad clamps it to a diode either side of vdd |
 | t2 | analog | tank inductor L2 to vdd | M4's drain, tank 2; clamped as t1 |
 | out | output | ADC input, 2 pF | buffer output, DC about 0.55 V at tt when active; held at vss in standby |
@@ -66,49 +67,55 @@ boost; the wake, standby_current and standby_out rows below give the figures.
 
 ## Figures
 
-The figures below come from `.ci/run` on a clean clone, on the commit that splits the bias and adds the
-tank clamp: `signoff run` on okatank.toml, bias.toml, core.toml, sk.toml and buf.toml, at the five corners
-and with 30 fixed-seed mismatch samples where a row asks for them. "Extracted" means okt_ref, okt_leg,
-okt_core, okt_sk and okt_buf from their layouts with capacitance extracted by `signoff` from Magic, with
-the pads as schematic; signoff labels such a row "on the schematic" because part of its netlist is. The
-okatank.toml figures were read from its benches' run logs while its slow benches and faults still ran; the
-corrected-netlist rows (true.toml) and the operating-point rows (margins.toml) of this circuit are not
-in this table. The README's results section says which rows were not yet read.
+The figures below come from `.ci/run` on a clean clone, on commit c1b70bc: `signoff run` on okatank.toml,
+bias.toml, core.toml, sk.toml and buf.toml, at the five corners and with 30 fixed-seed mismatch samples
+where a row asks for them. "Extracted" means okt_ref, okt_leg, okt_core, okt_sk and okt_buf from their
+layouts with capacitance extracted by `signoff` from Magic, with the pads as schematic; signoff labels such
+a row "on the schematic" because part of its netlist is. The corrected-netlist rows (true.toml) and the
+operating-point rows (margins.toml) were still running when this table was written; the README's results
+section says what that run had finished.
 
 | figure (bench) | limit | tt | worst, extracted |
 |---|---|---|---|
-| gain_hi: high-range gain at 80 MHz (ac) | at least 20 dB | 36.31 dB | 33.89 dB (ss_hot) |
+| gain_hi: high-range gain at 80 MHz (ac) | at least 20 dB | 36.28 dB | 33.87 dB (ss_hot) |
 | gain_step: step between ranges at 80 MHz (ac) | 10 to 14 dB | 12.65 dB | 12.01 to 13.08 dB |
-| gain_step_mm: step, 30 samples at tt (ac) | 10 to 14 dB | | 12.29 to 12.97 dB |
+| gain_step_mm: step, 30 samples at tt (ac) | 10 to 14 dB | | 12.20 to 12.99 dB |
 | flat_hi: high-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.65 dB | 3.88 dB (ss_hot) |
-| flat_lo: low-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.29 dB | 2.56 dB (ff_hot) |
+| flat_lo: low-range ripple, 60 to 100 MHz (ac) | at most 4 dB | 2.28 dB | 2.55 dB (ff_hot) |
 | nf_hi: high-range noise figure at 80 MHz (noise) | at most 4 dB | 2.44 dB | 3.83 dB (ss_hot) |
-| s11_hi: worst S11, 70 to 90 MHz, high range (ac) | at most -8 dB | -13.32 dB | -8.86 dB (ss_hot) |
-| s11_lo: worst S11, 70 to 90 MHz, low range (ac) | at most -8 dB | -13.32 dB | -8.86 dB (ss_hot) |
+| s11_hi: worst S11, 70 to 90 MHz, high range (ac) | at most -8 dB | -13.35 dB | -8.89 dB (ss_hot) |
+| s11_lo: worst S11, 70 to 90 MHz, low range (ac) | at most -8 dB | -13.35 dB | -8.90 dB (ss_hot) |
 | power_hi, power_lo: supply power (power) | at most 25 mW | 11.49, 10.97 mW | tt only |
-| function: chain transient, 80 MHz burst (chain) | at least 20 dB | 36.34 dB | 33.92 dB (ss_hot) |
+| function: chain transient, 80 MHz burst (chain) | at least 20 dB | 36.32 dB | 33.89 dB (ss_hot) |
 | sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 6.03 dB | 5.78 dB (ss_hot) |
-| startup: 10 us ramp's end to core current within 2% (startup) | at most 10 us | 0.00 us | 1.34 us (ss_cold) |
+| startup: 10 us ramp's end to core current within 2% (startup) | at most 10 us | 0.00 us | 1.30 us (ss_cold) |
 | startup_slow: 60 us and 1 ms ramps (startup_ramp) | at most 10 us | 0 us | 0 us (every corner and ramp) |
-| startup_dip: dips to 0 and 0.65 V for 2 and 20 us (startup_dip) | at most 10 us | | 3.92 us (ss_cold, 20 us at 0 V) |
+| startup_dip: dips to 0 and 0.65 V for 2 and 20 us (startup_dip) | at most 10 us | | 3.85 us (ss_cold, 20 us at 0 V) |
 | sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.49 V | 0.28 V (ss_cold) |
 | sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.6 MHz | tt only |
 | i_core: supply current, high range (power) | at most 6.8 mA | 6.38 mA | tt only |
-| expansion_lo: low-range gain expansion (expansion) | at most 1 dB | -0.49 dB | -0.52 dB (ff_cold) |
+| expansion_lo: low-range gain expansion (expansion) | at most 1 dB | -0.49 dB | -0.49 dB (tt) |
 | range_open_current, en_open_current: extra current, pin open (open_pin) | at most 1 uA | 0 uA | 0 uA (every corner) |
 | range_open_high, en_open_active: open pin against the pin held high (open_pin) | at most 0.1 dB | 0.00 dB | 0.00 dB (every corner) |
 | standby_current: supply current, en low (standby) | at most 20 uA | 6.32 uA | 8.29 uA (ff_cold) |
 | standby_out: out's level from vss in standby (standby) | at most 10 mV | 0.0001 mV | 0.0035 mV (ff_hot) |
-| wake: en's edge to current within 2% and gain within 0.5 dB, from the standby operating point (wake, hold 0) | at most 5 us | 3.22 us | 4.53 us (ss_cold) |
-| core_gain: port to tank 2, core alone (core.toml) | at least 20 dB | 38.15 dB | 36.62 dB (ss_cold) |
+| wake: en's edge to current within 2% and gain within 0.5 dB, from the standby operating point (wake, hold 0) | at most 5 us | 3.23 us | 4.55 us (ss_cold) |
+| wake_short: the same after a 2 us standby that follows a long run (wake, hold 2u) | at most 5 us | 3.24 us | 4.70 us (ss_cold) |
+| burst_stress: largest transistor voltage under a +4 dBm, 1 us burst (burst) | at most 1.95 V | 1.81 V | 1.98 V (ff_cold), unmet at ss_cold, ff_hot and ff_cold |
+| burst_rail: excess over the supply of the pairs across the rails, same burst (burst) | at most 0.05 V | 0.061 V | 0.068 V (ff_cold), unmet at every corner |
+| range_glitch: peak step at out when the range pin toggles (range_toggle) | at most 10 mV | 5.46 mV | 8.28 mV (ff_cold) |
+| range_settle: time to stay within 1 mV of the settled level (range_toggle) | at most 1 us | 0.84 us | 0.97 us (ss_hot) |
+| model_agree: model against transistors, peak high-range gain (model) | at most 1 dB | | 0.09 dB (ff_cold) |
+| core_gain: port to tank 2, core alone (core.toml) | at least 20 dB | 38.12 dB | 36.60 dB (ss_cold) |
 | bias_vb1: vb1 leg current, reference and legs alone (bias.toml) | 63 to 238 uA | 123.2 uA | 84.7 to 180.8 uA |
 | sk_margin: filter loop margin, filter alone drawn (sk.toml) | at least 3 dB | 5.97 dB | 5.72 dB (ss_hot) |
 | buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | at least -1.5 dB | -0.36 dB | -0.39 dB (ss_hot) |
 
-Unmet rows, from one bench at one corner on this circuit (extracted), listed in signoff/pending:
-burst_stress 1.80 V at tt and 2.06 V at ff_cold (M1's drain-source) against at most 1.95 V; burst_rail
-0.21 V at tt against at most 0.05 V; range_glitch 42.3 mV at tt against at most 10 mV (range_settle 0.79 us,
-met at tt).
+Unmet rows, listed in signoff/pending with their attempts: burst_stress 1.956 V at ss_cold (M4) and
+1.965 and 1.981 V at ff_hot and ff_cold (the filter's follower and the buffer across the whole 1.98 V
+supply while the burst drives them to the rails), against at most 1.95 V; burst_rail 0.051 to 0.068 V at
+every corner (the degeneration switch's gate lifted past the supply through the slowed range gate's
+73 kohm), against at most 0.05 V.
 
 The two stretch rows gate nothing and are printed unmet. The low-range IIP3 is set by the second stage,
 whose gate sees the first stage's 28 dB of gain; the low range's degeneration raised the transistor
@@ -199,13 +206,14 @@ channel before the tank clamp and the bias split, and not rerun since.
 | quantity | rating | condition, run |
 |---|---|---|
 | supply vdd to vss | 1.98 V | the specification's highest supply |
-| port burst, 1 us at 80 MHz, available power | +4 dBm at tt, ss_cold and ss_hot | burst bench; the per-corner figures are in the table of figures above (burst_stress) |
-| port burst at ff_hot and ff_cold | not rated | at ff_cold M1's drain-source reaches 2.06 V under the +4 dBm burst (burst bench); listed in signoff/pending |
+| port burst, 1 us at 80 MHz, available power | +4 dBm at tt and ss_hot | burst bench; the per-corner figures are in the table of figures above (burst_stress) |
+| port burst at ss_cold, ff_hot and ff_cold | not rated | under the +4 dBm burst M4 reaches 1.956 V at ss_cold, and the filter's follower and the buffer 1.965 and 1.981 V at ff_hot and ff_cold (burst bench); listed in signoff/pending |
 | range pin | -0.14 to 1.95 V | tt at 1.8 V; absmax bench, before the tank clamp (not rerun) |
 | temperature, operating | -40 to 105 C | the specification's range |
 
 The tank pads' clamp holds each tank within a diode of vdd: before it, the same burst swung tank 1 from
--0.69 to 2.76 V. The overload characterisation's burst is this bench's +4 dBm.
+-0.69 to 2.76 V. The source pad's clamp holds M1's source near -0.66 V when Ls kicks at the burst's end
+(-0.91 V before it, ff_cold). The overload characterisation's burst is this bench's +4 dBm.
 
 ## Supply current by block
 

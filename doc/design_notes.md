@@ -535,3 +535,34 @@ shorter coupling in the filter) would widen it and is not built.
 **The new range buffer did not fit the old drawing (layout/okt_gain.tcl).** The routes from the lower
 right were blocked and the first capacitor place broke wide metal3's 0.4 um spacing; the final stage moved
 under the vdd strap and the capacitor 0.2 um left, with the cell's size kept.
+
+## Burst at the port
+
+**M1's drain-source reached 2.06 V at ff_cold with the tank clamp (burst bench, extracted).** At the
+burst's end Ls kicks M1's source below ground, and the source pad's diode to vss alone let it reach
+-0.91 V while M1's drain stood at 1.2 V. Fix: the source pad (okt_pad_source) carries a gate-grounded
+low-Vt nfet of 800 um to vss, off while the pad sits at ground: the source now stops near -0.66 V and M1
+at 1.92 V at ff_cold and 1.91 V at ff_hot. The gain moved 0.01 dB and nf_hi stays 3.83 dB at ss_hot
+(ac and noise benches, extracted).
+
+**The burst kicked chg 0.21 V past the supply (burst bench, tt, extracted).** g swings from -0.6 to
+1.9 V under the burst, and the 120 um fast-charge switch's overlap carried it onto chg, which only the
+charge nand's small devices held. Fix: the switch's gate is fed from chg through 45 kohm, so that it
+follows g at 80 MHz, and a 1.3 pF MOS capacitor (gate on vdd, inverted while chg is low) takes what still
+crosses the resistor: chg stays within 10 mV at tt and ff_cold.
+
+**A second diode from each tank pad to vdd raised M4's stress at ss_cold (burst bench, extracted).** It
+was tried to keep tank 2 lower over vdd, but M4's drain-source went from 1.96 to 2.02 V and it was
+dropped.
+
+**Still over 1.95 V (burst_stress, three attempts).** At ss_cold stage 2's cascode M4 reaches 1.96 V: M3
+pulls its source to 0.29 V while tank 2 stands 0.6 V over vdd. At ff_hot and ff_cold the filter's
+follower and the buffer are driven to the rails (the filter's output at vdd, out near 0 V), so their
+drain-source spans the whole 1.98 V supply; only a limit on the filter's swing would keep them under
+1.95 V, and it is not built.
+
+**The slowed range gate lets the burst lift rgate (burst bench, ff_cold, extracted).** With the range
+switches' gates fed through 73 kohm (section "Range glitch"), the 500 um shunt switch's overlap from
+tank 2 lifts rgate past the supply by 0.051 V (ss_hot) to 0.068 V (ff_cold), past burst_rail's 0.05 V at every corner (CI run); the fast-charge fix had
+brought every other rail pair to 0.015 to 0.033 V. A capacitor from rgate to vdd would hold it, but would
+also change the gate edge that the glitch rows were tuned on; it is not built.
