@@ -367,7 +367,7 @@ signoff/pending with their figures.
        follower and the buffer are driven to the rails and see the whole 1.98 V supply (1.981 V at
        ff_cold), after three attempts; burst_rail at every corner (0.051 to 0.068 V), where the range
        gates' new 73 kohm feed (case 27) lets the burst lift the degeneration switch's gate past the
-       supply, after two. Both stand in signoff/pending.
+       supply, after three (the third, a hold on that gate, tried on the schematic only). Both stand in signoff/pending.
      - burst_stress and burst_rail in okatank.toml at every corner (bench/burst.spice, tools/burst.py,
        tools/stress.py); the planted fault tank_clamp_removed
    * - 27

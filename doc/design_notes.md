@@ -549,7 +549,11 @@ at 1.92 V at ff_cold and 1.91 V at ff_hot. The gain moved 0.01 dB and nf_hi stay
 1.9 V under the burst, and the 120 um fast-charge switch's overlap carried it onto chg, which only the
 charge nand's small devices held. Fix: the switch's gate is fed from chg through 45 kohm, so that it
 follows g at 80 MHz, and a 1.3 pF MOS capacitor (gate on vdd, inverted while chg is low) takes what still
-crosses the resistor: chg stays within 10 mV at tt and ff_cold.
+crosses the resistor: chg stays within 10 mV at tt and ff_cold. A hold capacitor alone (2 pF, no
+resistor) was tried first: with chg held at 0 V the switch's own gate-source went 0.13 V past the supply
+at tt whenever g peaked above vdd, and 0.042 V at ff_cold. A pad diode ten times larger on the source did
+not help M1 either (2.048 V at ff_cold): the source's dip is set by how fast Ls's current changes, not by
+the diode's forward drop; a standard-Vt clamp of 200 um gave 1.961 V, a low-Vt one of 400 um 1.944 V.
 
 **A second diode from each tank pad to vdd raised M4's stress at ss_cold (burst bench, extracted).** It
 was tried to keep tank 2 lower over vdd, but M4's drain-source went from 1.96 to 2.02 V and it was
@@ -565,4 +569,10 @@ drain-source spans the whole 1.98 V supply; only a limit on the filter's swing w
 switches' gates fed through 73 kohm (section "Range glitch"), the 500 um shunt switch's overlap from
 tank 2 lifts rgate past the supply by 0.051 V (ss_hot) to 0.068 V (ff_cold), past burst_rail's 0.05 V at every corner (CI run); the fast-charge fix had
 brought every other rail pair to 0.015 to 0.033 V. A capacitor from rgate to vdd would hold it, but would
-also change the gate edge that the glitch rows were tuned on; it is not built.
+also change the gate edge that the glitch rows were tuned on. Tried on the core's schematic (burst and
+range_toggle benches, one bench at one corner): a 1.9 pF MIM from rgate to vss, the step capacitor
+doubled to 0.8 pF and the resistors halved to 37 and 33 kohm took burst_rail at ff_cold from 0.064 to
+0.029 V, and the glitch stayed at 7.4 to 8.1 mV at ff_cold and ff_hot, but the settle at ss_hot rose to
+0.999 us against at most 1 us, with the drawn core's wiring still to add. Not built; burst_rail stays
+pending after three attempts. Taking the dc step out of stage 2's current (section "Range glitch") would
+free the settle margin that this hold needs.
