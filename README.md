@@ -59,8 +59,11 @@ The figures below come from the CI run of `.ci/run` on a clean clone with an emp
 c1b70bc (the clamps, the chg hold, the slowed range gates and the cheaper transient benches). That run's
 pytest proofs passed (186); bias.toml, core.toml, sk.toml and buf.toml ended SIGNOFF PASS with their
 planted faults caught; okatank.toml's spec check ended OPEN, 31 of 33 items met, the two unmet ones
-(burst_stress, burst_rail) on the pending list. okatank.toml's planted faults, true.toml and margins.toml
-were still running when this table was written (see the closing paragraph of this section). okatank.toml
+(burst_stress, burst_rail) on the pending list. Its faults check caught four of its five planted faults
+(wake_timer_cleared_by_bad read 14 us, the whole run, at every corner) and failed on the fifth,
+tank_clamp_removed, which cannot catch anything while burst_stress already fails without it; that fault now
+stands in signoff/pending, and okatank.toml ended SIGNOFF FAIL for it, so CI stopped there and true.toml
+and margins.toml were not reached in this run. okatank.toml
 simulates okt_ref, okt_leg, okt_core, okt_sk and okt_buf from the netlists that `signoff` extracts from
 their layouts with capacitance, and the pads from their schematics; signoff labels such a row "on the
 schematic" because the pads are. Each row holds at the five corners of the specification, and with 30
@@ -112,9 +115,7 @@ The rows from expansion_lo down are the project's own, from its design reviews. 
 (tests/faults/) are sk_capacitors_swapped (sk_corner), buffer_sink_tenth (flat_hi),
 gain_m3_quarter_fingers (expansion_lo), wake_timer_cleared_by_bad (wake) and tank_clamp_removed
 (burst_stress) in okatank.toml, core_vb1_via_missing (LVS) in core.toml and buf_pwell_tap_missing (LVS) in
-buf.toml; the last two were caught in this run, and the wake fault read 14 us (the whole run, not woken)
-at tt in a single-bench run on a patched copy of the commit before the source clamp, the chg hold and
-the slowed range gates. The rows at the crossings of the specification's ranges
+buf.toml; all but tank_clamp_removed were caught in this run (see above). The rows at the crossings of the specification's ranges
 (doc/crossings.md) and the characterisation (doc/characterisation.md) describe the channel before the
 clamps and the bias split and were not rerun.
 

@@ -72,8 +72,8 @@ bias.toml, core.toml, sk.toml and buf.toml, at the five corners and with 30 fixe
 where a row asks for them. "Extracted" means okt_ref, okt_leg, okt_core, okt_sk and okt_buf from their
 layouts with capacitance extracted by `signoff` from Magic, with the pads as schematic; signoff labels such
 a row "on the schematic" because part of its netlist is. The corrected-netlist rows (true.toml) and the
-operating-point rows (margins.toml) were still running when this table was written; the README's results
-section says what that run had finished.
+operating-point rows (margins.toml) were not reached in that run, which stopped at okatank.toml's faults
+check; the README's results section says why.
 
 | figure (bench) | limit | tt | worst, extracted |
 |---|---|---|---|

@@ -576,3 +576,8 @@ doubled to 0.8 pF and the resistors halved to 37 and 33 kohm took burst_rail at 
 0.999 us against at most 1 us, with the drawn core's wiring still to add. Not built; burst_rail stays
 pending after three attempts. Taking the dc step out of stage 2's current (section "Range glitch") would
 free the settle margin that this hold needs.
+
+**The clamp's planted fault cannot be judged while its row is unmet (signoff run okatank.toml, faults, CI
+run on c1b70bc).** tank_clamp_removed raises the burst to 2.11 to 2.52 V, but burst_stress already fails
+at ss_cold, ff_hot and ff_cold without it, so signoff rightly counts no catch. The fault stays, listed in
+signoff/pending until the row passes.
