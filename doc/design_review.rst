@@ -369,7 +369,7 @@ signoff/pending with their figures.
        gates' new 73 kohm feed (case 27) lets the burst lift the degeneration switch's gate past the
        supply, after three (the third, a hold on that gate, tried on the schematic only). Both stand in signoff/pending.
      - burst_stress and burst_rail in okatank.toml at every corner (bench/burst.spice, tools/burst.py,
-       tools/stress.py); the planted fault tank_clamp_removed
+       tools/stress.py); the planted fault tank_clamp_removed, pending until burst_stress passes
    * - 27
      - The range pin's edge put a glitch at out: +32 / -42 mV at tt, over 1 mV for 0.78 us.
      - moderate
