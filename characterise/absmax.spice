@@ -30,7 +30,7 @@ set filetype=binary
 * the pads' esd diodes to vss are run without their sidewall junction: with the kit's sidewall potential
 * of 0.2 V, ngspice stops the transient where such a diode reaches 0.1 V forward
 alter @d.xdut.xchain.xpin.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
-alter @d.xdut.xchain.xps.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
+alter @d.xdut.xchain.xps.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xpt1.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xpt2.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 * t_end, which the control section cannot read

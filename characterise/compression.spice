@@ -36,7 +36,7 @@ option trtol=1 reltol=1e-4
 * the pads' esd diodes to vss are run without their sidewall junction (3 fF of a pad's 215 fF): with the
 * kit's sidewall potential of 0.2 V, ngspice stops the transient where such a diode reaches 0.1 V forward
 alter @d.xdut.xchain.xpin.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
-alter @d.xdut.xchain.xps.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
+alter @d.xdut.xchain.xps.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xpt1.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 alter @d.xdut.xchain.xpt2.xpad.xdn.dsky130_fd_pr__diode_pw2nd_05v5[pj] = 0
 tran 10n 43.425u

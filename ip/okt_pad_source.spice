@@ -1,10 +1,7 @@
 .subckt okt_pad_source pad core vdd vss
 
-* the source pad: the pads' plate, esd pair and strap, with a clamp to vss for the burst
-cw_pad pad vss 120f
-xdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=82 rs_int=0 $ 40 x 1 um stripe, as okt_pad
-xdp pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=82 rs_int=0 $ 40 x 1 um stripe, as okt_pad
-rstrap pad core sky130_fd_pr__res_generic_m1 w=10 l=20 $ 0.25 ohm, metal 1
+* the pad with its esd pair and strap (okt_pad.spice, which okatank.spice includes)
+xpad pad core vdd vss okt_pad
 
 * gate-grounded clamp: off while the pad sits at ground, and on once a burst's turn-off drives Ls below ground;
 * the pad diode alone let M1's source reach -0.91 V at ff_cold, 2.06 V across M1 with its drain at 1.2 V
