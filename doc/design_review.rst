@@ -173,6 +173,12 @@ okatank.toml use the core extracted from its layout, with the filter, buffer and
        reference has stopped.
      - okatank.toml, the project's row startup_dip (startup_dip bench: 0 V and 0.65 V for 2 us and 20 us,
        every corner)
+   * - D1
+     - startup_dip holds for 1 us supply edges only. A supply returning within 0.1 us leaves the timer
+       uncleared, and recovery misses 10 us at tt, ss_cold and ff_cold.
+     - minor
+     - Stated beside the figures tables.
+     - README, datasheet
    * - 19
      - The range pin reaches thin-oxide inverter gates with no protection.
      - moderate

@@ -50,7 +50,8 @@ xph nh bad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 xbl bad enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds bad low in standby, with xpw cut
 
 * power-up timer
-* tmr starts from zero once the supply is good; bad clears it on any dip.
+* tmr starts from zero once the supply is good. bad clears it on a dip with 1 us edges, but not on a
+* supply that falls and returns within 0.1 us, since the core restarts before bad rises
 xpt tmr vp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.2 uA
 xtr tmr bad vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-on reset of the timer, low vt so that it still clears at 0.65 V
 xtp tmr ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the timer run out in standby, so that leakage cannot start it

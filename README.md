@@ -84,7 +84,7 @@ fixed-seed mismatch samples where it asks for them.
 | sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 6.03 dB | 5.78 dB (ss_hot) |
 | startup: 10 us ramp's end to core current within 2% (startup) | at most 10 us | 0.00 us | 1.30 us (ss_cold) |
 | startup_slow: 60 us and 1 ms ramps (startup_ramp) | at most 10 us | 0 us | 0 us (every corner and ramp) |
-| startup_dip: dips to 0 and 0.65 V for 2 and 20 us (startup_dip) | at most 10 us | | 3.85 us (ss_cold, 20 us at 0 V) |
+| startup_dip: dips to 0 and 0.65 V for 2 and 20 us, 1 us supply edges (startup_dip) | at most 10 us | | 3.85 us (ss_cold, 20 us at 0 V) |
 | sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.49 V | 0.28 V (ss_cold) |
 | sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.6 MHz | tt only |
 | i_core: supply current, high range (power) | at most 6.8 mA | 6.38 mA | tt only |
@@ -104,6 +104,9 @@ fixed-seed mismatch samples where it asks for them.
 | bias_vb1: vb1 leg current, reference and legs alone (bias.toml) | 63 to 238 uA | 123.2 uA | 84.7 to 180.8 uA |
 | sk_margin: filter loop margin, filter alone drawn (sk.toml) | at least 3 dB | 5.97 dB | 5.72 dB (ss_hot) |
 | buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | at least -1.5 dB | -0.36 dB | -0.39 dB (ss_hot) |
+
+A supply that falls and returns within 0.1 us leaves the power-up timer uncleared, so the recovery from
+the dips of the startup_dip row fails the 10 us limit at tt, ss_cold and ff_cold.
 
 Unmet, on the pending list with their attempts: burst_stress at ss_cold (M4, 1.956 V) and at the fast
 corners, where the filter's follower and the buffer, driven to the rails by the burst, see the whole

@@ -90,7 +90,7 @@ check; the README's results section says why.
 | sk_stability: filter loop gain margin (sk_loop) | at least 3 dB | 6.03 dB | 5.78 dB (ss_hot) |
 | startup: 10 us ramp's end to core current within 2% (startup) | at most 10 us | 0.00 us | 1.30 us (ss_cold) |
 | startup_slow: 60 us and 1 ms ramps (startup_ramp) | at most 10 us | 0 us | 0 us (every corner and ramp) |
-| startup_dip: dips to 0 and 0.65 V for 2 and 20 us (startup_dip) | at most 10 us | | 3.85 us (ss_cold, 20 us at 0 V) |
+| startup_dip: dips to 0 and 0.65 V for 2 and 20 us, 1 us supply edges (startup_dip) | at most 10 us | | 3.85 us (ss_cold, 20 us at 0 V) |
 | sk_headroom: filter current source headroom (sk_loop) | at least 0.25 V | 0.49 V | 0.28 V (ss_cold) |
 | sk_corner: filter -3 dB frequency (sk_loop) | 115 to 145 MHz | 129.6 MHz | tt only |
 | i_core: supply current, high range (power) | at most 6.8 mA | 6.38 mA | tt only |
@@ -110,6 +110,9 @@ check; the README's results section says why.
 | bias_vb1: vb1 leg current, reference and legs alone (bias.toml) | 63 to 238 uA | 123.2 uA | 84.7 to 180.8 uA |
 | sk_margin: filter loop margin, filter alone drawn (sk.toml) | at least 3 dB | 5.97 dB | 5.72 dB (ss_hot) |
 | buf_gain: buffer gain at 80 MHz into 2 pF (buf.toml) | at least -1.5 dB | -0.36 dB | -0.39 dB (ss_hot) |
+
+A supply that falls and returns within 0.1 us leaves the power-up timer uncleared, so the recovery from
+the dips of the startup_dip row fails the 10 us limit at tt, ss_cold and ff_cold.
 
 Unmet rows, listed in signoff/pending with their attempts: burst_stress 1.956 V at ss_cold (M4) and
 1.965 and 1.981 V at ff_hot and ff_cold (the filter's follower and the buffer across the whole 1.98 V
@@ -162,12 +165,13 @@ These figures come from `make characterise` (tools/characterise.py, benches in c
 outside CI on the drawn channel before the tank clamp and the bias split (not rerun since; listed in
 signoff/pending): okt_core, okt_sk and okt_buf extracted by Magic with capacitance, the pads
 schematic, at the five corners (43 minutes on six workers). The full table, with every bench's method, is
-doc/characterisation.md, which that command generates.
+doc/characterisation.md, which that command generates. Two groups of that run's figures do not hold for
+the channel as built and are left out below until the characterisation is rerun: the input 1 dB
+compression points, since the channel now compresses earlier at ff_hot, and the high-range gain and
+phase over 30 mismatch samples, since its gain now spreads more under mismatch.
 
 | figure (bench) | tt | worst | worst at |
 |---|---|---|---|
-| input 1 dB compression, high range (compression) | -31.0 dBm | -32.3 dBm | ff_hot |
-| input 1 dB compression, low range (compression) | -19.8 dBm | -23.6 dBm | ff_hot |
 | greatest gain rise with level, high range (compression) | 0.31 dB | 0.47 dB | ff_cold |
 | greatest gain rise with level, low range (compression) | 0.01 dB | 0.03 dB | ss_hot |
 | low-range input intercept, two tones of -45 dBm (two_tone) | -20.4 dBm | -21.8 dBm | ff_cold |
@@ -178,8 +182,6 @@ doc/characterisation.md, which that command generates.
 | gain change 2 us after the burst (overload) | +0.37 dB | +0.43 dB | ff_cold |
 | gain change 10 us after the burst (overload) | +0.19 dB | +0.20 dB | ff_cold |
 | noise figure at 60, 70, 80, 90, 100 MHz (noise_band) | 2.62, 2.27, 2.44, 3.12, 4.17 dB | 3.64, 3.35, 3.83, 4.91, 6.35 dB | ss_hot |
-| high-range gain at 80 MHz, 30 mismatch samples (mismatch) | mean 36.23 dB, sigma 0.34 dB | 35.54 to 36.95 dB | tt |
-| high-range phase at 80 MHz, 30 mismatch samples (mismatch) | mean -113.6 deg, sigma 0.59 deg | -114.5 to -112.3 deg | tt |
 
 The input is the available power of the 50 ohm source. The high range is limited at its input by the
 output's swing. The low range compresses without first expanding at every corner, since stage 2 is

@@ -429,10 +429,12 @@ lists it.
 
 **The expansion row's large level on the drawn channel (expansion bench against the compression bench).**
 The bench's -23 dBm was set 2 dB under the low range's 1 dB compression point on the schematic at tt. On the
-drawn channel that point is -19.8 dBm at tt and -23.6 dBm at ff_hot, so the large level sits 3.2 dB under it
-at tt and 0.5 dB past it at ff_hot. The level was left as it is, since a level nearer compression reads
-more compression and would ease the row; the compression bench's greatest gain rise over every level of
-the sweep, 0.03 dB at worst in the low range, shows that the range does not expand at any level.
+drawn channel before the tank clamp and the bias split that point was -19.8 dBm at tt and -23.6 dBm at
+ff_hot (characterisation run), so the large level sat 3.2 dB under it at tt and 0.5 dB past it at ff_hot.
+The channel as built compresses earlier at ff_hot, so the level lies further past it there. The level was
+left as it is, since a level nearer compression reads more compression and would ease the row; the
+compression bench's greatest gain rise over every level of the sweep, 0.03 dB at worst in the low range,
+shows that the range does not expand at any level.
 
 ## Shared bias, power-down and wake
 
