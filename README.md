@@ -56,14 +56,12 @@ core.toml, sk.toml and buf.toml).
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME, on commit
-c1b70bc (the clamps, the chg hold, the slowed range gates and the cheaper transient benches). That run's
-pytest proofs passed (186); bias.toml, core.toml, sk.toml and buf.toml ended SIGNOFF PASS with their
-planted faults caught; okatank.toml's spec check ended OPEN, 31 of 33 items met, the two unmet ones
-(burst_stress, burst_rail) on the pending list. Its faults check caught four of its five planted faults
-(wake_timer_cleared_by_bad read 14 us, the whole run, at every corner) and failed on the fifth,
-tank_clamp_removed, which cannot catch anything while burst_stress already fails without it; that fault now
-stands in signoff/pending, and okatank.toml ended SIGNOFF FAIL for it, so CI stopped there and true.toml
-and margins.toml were not reached in this run. okatank.toml
+6326652, which exited 0 (the commit after it changes only this README and the datasheet). That run's pytest proofs passed (186); bias.toml, core.toml, sk.toml and
+buf.toml ended SIGNOFF PASS with their planted faults caught. okatank.toml ended SIGNOFF OPEN, not
+signed off: its spec check met 31 of 33 items, the two unmet ones (burst_stress, burst_rail) on the
+pending list, and its faults check caught four of its five planted faults, the fifth
+(tank_clamp_removed) on the pending list because burst_stress already fails without it. true.toml and
+margins.toml ended SIGNOFF PASS (below the table). okatank.toml
 simulates okt_ref, okt_leg, okt_core, okt_sk and okt_buf from the netlists that `signoff` extracts from
 their layouts with capacitance, and the pads from their schematics; signoff labels such a row "on the
 schematic" because the pads are. Each row holds at the five corners of the specification, and with 30
@@ -113,6 +111,14 @@ corners, where the filter's follower and the buffer, driven to the rails by the 
 1.98 V supply (1.981 V at ff_cold); burst_rail at every corner, where the slowed range gate lets the
 burst lift the degeneration switch's gate 0.051 to 0.068 V past the supply. The two stretch rows
 (iip3_lo -20.5 dBm and pe_bw_hi 43.7% at tt, model bench) gate nothing and are printed unmet.
+
+true.toml judges the specification's extracted rows on the drawn blocks' netlists with the MIMs'
+metal4-to-metal3 overlap, which Magic counts on top of the capacitor's model, taken out
+(tools/true_netlist.py): every row met at every corner, gain_hi 34.11 dB
+(ss_hot), nf_hi 3.66 dB (ss_hot), s11_hi -8.76 dB (ff_cold) and sk_stability 5.81 dB (ss_hot) at worst.
+margins.toml runs the op and sk_loop benches on the schematic: sat_margin 0.119 V (ss_hot with low R
+and C), i_core_mm 5.93 to 6.86 mA over 30 samples at tt and sk_headroom 0.257 V (ss_cold with
+typical passives), all met.
 
 The rows from expansion_lo down are the project's own, from its design reviews. The planted faults
 (tests/faults/) are sk_capacitors_swapped (sk_corner), buffer_sink_tenth (flat_hi),

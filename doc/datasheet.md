@@ -67,13 +67,12 @@ boost; the wake, standby_current and standby_out rows below give the figures.
 
 ## Figures
 
-The figures below come from `.ci/run` on a clean clone, on commit c1b70bc: `signoff run` on okatank.toml,
+The figures below come from `.ci/run` on a clean clone, on commit 6326652: `signoff run` on okatank.toml,
 bias.toml, core.toml, sk.toml and buf.toml, at the five corners and with 30 fixed-seed mismatch samples
 where a row asks for them. "Extracted" means okt_ref, okt_leg, okt_core, okt_sk and okt_buf from their
 layouts with capacitance extracted by `signoff` from Magic, with the pads as schematic; signoff labels such
-a row "on the schematic" because part of its netlist is. The corrected-netlist rows (true.toml) and the
-operating-point rows (margins.toml) were not reached in that run, which stopped at okatank.toml's faults
-check; the README's results section says why.
+a row "on the schematic" because part of its netlist is. The same run's corrected-netlist rows
+(true.toml) and operating-point rows (margins.toml) are in the README's results section.
 
 | figure (bench) | limit | tt | worst, extracted |
 |---|---|---|---|
