@@ -3,9 +3,8 @@ okatank expansion: low-range gain of an 80 MHz tone at a small level and 2 dB un
 .include bench/board.spice
 
 * available power at the port, each level held 300 ns and reached over 25 ns; the large level was set
-* 2 dB under the low range's 1 dB compression point on the schematic at tt. on the drawn channel before
-* the tank clamp and the bias split it sat 3.2 dB under it at tt (-19.8 dBm) and 0.5 dB past it at
-* ff_hot (-23.6 dBm, characterisation run), and the channel as built compresses earlier at ff_hot
+* 2 dB under the low range's 1 dB compression point on the schematic at tt; on the drawn channel it lies
+* under that point at tt and past it at ff_hot (design notes, the expansion row's large level)
 .param f_tone=80e6 t_small=0.2u t_large=0.5u t_end=0.8u t_edge=25n
 .param p_small=-50 p_large=-23
 .param a_small={sqrt(0.1)*pow(10, p_small/20)} a_large={sqrt(0.1)*pow(10, p_large/20)}

@@ -178,7 +178,7 @@ okatank.toml use the core extracted from its layout, with the filter, buffer and
        uncleared, and recovery misses 10 us at tt, ss_cold and ff_cold.
      - minor
      - Stated beside the figures tables.
-     - README, datasheet
+     - no row; stated in the README and the datasheet
    * - 19
      - The range pin reaches thin-oxide inverter gates with no protection.
      - moderate

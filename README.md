@@ -56,8 +56,9 @@ core.toml, sk.toml and buf.toml).
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME, on commit
-6326652, which exited 0 (the commit after it changes only this README and the datasheet). That run's pytest proofs passed (186); bias.toml, core.toml, sk.toml and
-buf.toml ended SIGNOFF PASS with their planted faults caught. okatank.toml ended SIGNOFF OPEN, not
+6326652, which exited 0 (the commit after it changes only this README and the datasheet). That run's
+pytest proofs passed (186); bias.toml, core.toml, sk.toml and buf.toml ended SIGNOFF PASS with their
+planted faults caught. okatank.toml ended SIGNOFF OPEN, not
 signed off: its spec check met 31 of 33 items, the two unmet ones (burst_stress, burst_rail) on the
 pending list, and its faults check caught four of its five planted faults, the fifth
 (tank_clamp_removed) on the pending list because burst_stress already fails without it. true.toml and
@@ -114,8 +115,8 @@ burst lift the degeneration switch's gate 0.051 to 0.068 V past the supply. The 
 
 true.toml judges the specification's extracted rows on the drawn blocks' netlists with the MIMs'
 metal4-to-metal3 overlap, which Magic counts on top of the capacitor's model, taken out
-(tools/true_netlist.py): every row met at every corner, gain_hi 34.11 dB
-(ss_hot), nf_hi 3.66 dB (ss_hot), s11_hi -8.76 dB (ff_cold) and sk_stability 5.81 dB (ss_hot) at worst.
+(tools/true_netlist.py): every row met at every corner, with gain_hi 34.11 dB (ss_hot), nf_hi 3.66 dB
+(ss_hot), s11_hi -8.76 dB (ff_cold) and sk_stability 5.81 dB (ss_hot) at worst.
 margins.toml runs the op and sk_loop benches on the schematic: sat_margin 0.119 V (ss_hot with low R
 and C), i_core_mm 5.93 to 6.86 mA over 30 samples at tt and sk_headroom 0.257 V (ss_cold with
 typical passives), all met.
