@@ -56,7 +56,7 @@ core.toml, sk.toml and buf.toml).
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone with an empty HOME, on commit
-6326652, which exited 0 (the commit after it changes only this README and the datasheet). That run's
+fd960fd, which exited 0 (the commit after it changes only this README and the datasheet). That run's
 pytest proofs passed (186); bias.toml, core.toml, sk.toml and buf.toml ended SIGNOFF PASS with their
 planted faults caught. okatank.toml ended SIGNOFF OPEN, not
 signed off: its spec check met 31 of 33 items, the two unmet ones (burst_stress, burst_rail) on the

@@ -67,7 +67,7 @@ boost; the wake, standby_current and standby_out rows below give the figures.
 
 ## Figures
 
-The figures below come from `.ci/run` on a clean clone, on commit 6326652: `signoff run` on okatank.toml,
+The figures below come from `.ci/run` on a clean clone, on commit fd960fd: `signoff run` on okatank.toml,
 bias.toml, core.toml, sk.toml and buf.toml, at the five corners and with 30 fixed-seed mismatch samples
 where a row asks for them. "Extracted" means okt_ref, okt_leg, okt_core, okt_sk and okt_buf from their
 layouts with capacitance extracted by `signoff` from Magic, with the pads as schematic; signoff labels such
